@@ -1,0 +1,150 @@
+Design review
+=============
+
+The plan of the macro was reviewed against the specification before design
+work, by working concrete cases through it. Each finding below was checked
+against the plan, the plan was changed where the case held, and no limit was
+eased. The last column names the bench or row that covers the case, or says
+plainly that it is not covered yet. Status is that of the schematic at typical
+unless a row says otherwise.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - DR1
+     - Input latches that open at the clock fall while WLEN is still high let
+       a new address reach the NAND3 gates about 0.3 ns after the fall, so a
+       short wordline pulse on a near-empty bitline writes the wrong word.
+     - serious
+     - The latches are open only while CLK and WLEN are both low (LE from
+       ps_phase), and inputs have setup and hold to the clock rise.
+     - macro bench: the address for cycle 5 changes at the clock fall of
+       cycle 4; rows function_typical and function.
+   * - DR2
+     - A new D or WE passing an open latch while the write driver is still
+       enabled pulls the second bitline low before SAE, so reading word 0 and
+       then writing its inverse loses the word.
+     - serious
+     - Same latch enable; the write enable WEN is WE and WLEN, so it drops
+       with the wordline.
+     - macro bench cycles 7 to 9 (read word 0, write its inverse, read it).
+   * - DR3
+     - An SAE held high for the whole low phase keeps the isolation off, so
+       the amplifier inputs are never precharged and the next read, or the
+       first read after wake-up, starts from a reversed or missing split.
+     - serious
+     - SAE is a pulse of about 1.5 ns and the isolation reopens while the
+       precharge is on.
+     - macro bench alternating reads; sleep bench prints the amplifier
+       inputs at the wake edge; model_split (not built yet).
+   * - DR4
+     - Nothing times the release of power-down within the low phase, and
+       delays written only in RTL vanish in synthesis.
+     - serious
+     - The release has a setup time t_wake to the rising edge, stated in the
+       datasheet from the slow corners; HDR_OFF follows PD at once and CLAMP
+       falls after the header is closed.
+     - sleep bench wake case, release at the clock fall + 0.2 ns, at every
+       corner (wake_read). The t_wake sweep target and ps_pmseq are not
+       built yet.
+   * - DR5
+     - Sequencer flops that keep clocking in power-down draw about 3 uA each
+       at ff, which a co-simulated model does not show.
+     - serious
+     - ps_pmseq stops its own clock; powerdown_current counts it in kit
+       standard-cell transistors.
+     - Not built yet: ps_pmseq does not exist, and the sleep bench covers
+       ps_core alone.
+   * - DR6
+     - CLAMP forcing Q to 0 erases the last word, and an entry without an
+       idle cycle cuts an access.
+     - serious
+     - Q is held by an always-on latch (ps_qhold) closed while HOLD is high;
+       HOLD is set by CLAMP.
+     - sleep bench entry run (Q checked before and after CLAMP and HDR_OFF
+       rise); seq_sim not built yet.
+   * - DR7
+     - A sleep bench that waits for VDDP to collapse runs for milliseconds at
+       ss, and a short power-down tests a live rail.
+     - serious
+     - The wake case and the power-down current start from the collapsed
+       state set by .ic; the entry order is checked in a short run.
+     - sleep bench; its CPU time is in the README.
+   * - DR8
+     - The first rows needed 318 runs, about 215 CPU-minutes.
+     - serious
+     - Rows restated at the corners' own conditions, 9-cycle macro bench,
+       9-step offset search, minutes set per bench.
+     - CPU time of each bench and the CI wall time in the README.
+   * - m1
+     - A header sized for the average drop dips VDDP about 0.2 V on the
+       precharge peak.
+     - minor
+     - Header sized for a 50 mV dip.
+     - macro bench prints vddp_min_mv.
+   * - m2
+     - Length mismatch of a short input pair alone gives about 5 mV.
+     - minor
+     - Input pair L of at least 0.4 um and 1.35 um2 a device.
+     - offset_sigma.
+   * - m3
+     - Thirty samples read sigma within 0.74 to 1.26 of the true one, and an
+       unsigned offset reads 40 % low.
+     - minor
+     - Aim at 4.5 mV; the offset is printed signed.
+     - offset_sigma.
+   * - m4
+     - Floating amplifier inputs follow the tail through Cgs and lose
+       overdrive at ss.
+     - minor
+     - The slower resolve is budgeted.
+     - read_access rows, sae_to_output.
+   * - m5
+     - A reset while asleep with CLK high drops CLAMP and HDR_OFF together.
+     - minor
+     - Reset goes to asleep; only the ordered exit leaves it.
+     - Not built yet (ps_pmseq, seq_sim).
+   * - m6
+     - Bridges at 1.0 V with 1 ns edges leave the header partly on at ff.
+     - minor
+     - Levels from vdd; the sequencer's output cells in transistors.
+     - Not built yet (ps_pmseq); the benches drive HDR_OFF and CLAMP from
+       vdd through 1 kOhm with 100 ps edges.
+   * - m7
+     - A pass-gate latch input lets a pin held high feed the collapsed VDDP.
+     - minor
+     - ps_inlatch has a clocked-inverter input.
+     - powerdown_current with eleven of the 21 input pins high.
+   * - m8
+     - A write N-curve with the wordline at VDD overstates the write margin.
+     - minor
+     - The write N-curve takes the wordline at the lowest VDDP of the macro.
+     - write_trip_current.
+   * - m9
+     - After wake-up Q would show the power-up word of the SR latch until
+       the wake read.
+     - minor
+     - HOLD stays high after CLAMP falls and is cleared by the first SAE.
+     - sleep bench wake run.
+   * - m10
+     - With the split near full swing, model_split cannot see a factor of 2
+       in cell current or bitline capacitance.
+     - minor
+     - The model also prints the bitline slope 0.5 ns after WL rise.
+     - macro bench prints bl_slope_mv_ns; the model is not built yet.
+   * - m11
+     - An SR latch on the StrongARM outputs loads them by its state, so each
+       decision leans on the one before.
+     - minor
+     - The latch presents a state-independent load, and the offset bench
+       starts each decision from the opposite one and prints the band.
+     - offset bench prints band_mv.
