@@ -5,7 +5,7 @@ CONFIG := signoff/periphsense.toml
 
 LEAVES := $(basename $(notdir $(wildcard xschem/ps_*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
-GENERATED := netlist/ps_array.sp benches/pattern_ic.inc
+GENERATED := netlist/ps_array.sp netlist/ps_array_preload.inc
 
 .PHONY: all netlists macro test tcltest signoff clean
 
@@ -22,8 +22,8 @@ build/xschem/%.spice: xschem/%.sch | build/xschem
 build/xschem:
 	mkdir -p $@
 
-$(GENERATED): tools/gen_array.tcl
-	tclsh tools/gen_array.tcl
+$(GENERATED) &: netlist/ps_array.tcl
+	tclsh netlist/ps_array.tcl
 
 macro: netlists
 	signoff sim $(CONFIG) macro --corner tt
