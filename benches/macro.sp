@@ -114,15 +114,17 @@ end
 meas tran i_reads avg i(vvdd) from=30n to=70n
 meas tran vddp_low min v(xcore.vddp) from=10n to=100n
 meas tran t_wl0 when v(xcore.wl0)=$&vth rise=2
-let t_slope = t_wl0 + 0.5n
-meas tran slope deriv v(xcore.blb0) at=$&t_slope
+let t_before = t_wl0 + 0.45n
+let t_after = t_wl0 + 0.55n
+meas tran blb_before find v(xcore.blb0) at=$&t_before
+meas tran blb_after find v(xcore.blb0) at=$&t_after
 
 let split_mv = split * 1000
 let t_access_ns = access * 1e9
 let t_sae_q_ns = sae_to_q * 1e9
 let p_active_uw = -i_reads * vsupply * 1e6
 let vddp_min_mv = vddp_low * 1000
-let bl_slope_mv_ns = slope * 1e-6
+let bl_slope_mv_ns = (blb_after - blb_before) / 0.1n * 1e-6
 print errors split_mv t_access_ns t_sae_q_ns p_active_uw vddp_min_mv bl_slope_mv_ns
 .endc
 .end
