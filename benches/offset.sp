@@ -1,0 +1,112 @@
+sense amplifier offset: binary search of the flip split from either history
+
+.include netlist/ps_colslice.sp
+
+.param xa=0 xb=0
+
+* the inputs sit 60 mV below the rail, the common mode of the smallest read split (120 mV)
+.param history=0.2 common={vdd-0.06}
+.csparam half={vdd/2}
+
+vdd vdd_src 0 {vdd}
+rvdd vdd_src vdd 1
+vddp vddp_src 0 {vdd}
+rvddp vddp_src vddp 1
+
+* four decisions 3 ns apart: history low, test a, history high, test b
+vpre pre_src 0 pulse(0 {vdd} 0.3n 100p 100p 1.2n 3n)
+rpre pre_src pre_n 1k
+vsae sae_src 0 pulse(0 {vdd} 1.3n 100p 100p 1.1n 3n)
+rsae sae_src sae 1k
+vwen wen_src 0 0
+rwen wen_src wen 1k
+vd d_src 0 0
+rd d_src d 1k
+
+vbl bl_src 0 pwl(0 {vdd}
++ 0.4n {vdd} 0.5n {common-history/2} 1.7n {common-history/2} 1.8n {vdd}
++ 3.4n {vdd} 3.5n {common+xa/2} 4.7n {common+xa/2} 4.8n {vdd}
++ 6.4n {vdd} 6.5n {common+history/2} 7.7n {common+history/2} 7.8n {vdd}
++ 9.4n {vdd} 9.5n {common+xb/2} 10.7n {common+xb/2} 10.8n {vdd})
+rbl bl_src bl 1k
+vblb blb_src 0 pwl(0 {vdd}
++ 0.4n {vdd} 0.5n {common+history/2} 1.7n {common+history/2} 1.8n {vdd}
++ 3.4n {vdd} 3.5n {common-xa/2} 4.7n {common-xa/2} 4.8n {vdd}
++ 6.4n {vdd} 6.5n {common-history/2} 7.7n {common-history/2} 7.8n {vdd}
++ 9.4n {vdd} 9.5n {common-xb/2} 10.7n {common-xb/2} 10.8n {vdd})
+rblb blb_src blb 1k
+
+xslice bl blb pre_n sae wen d q vddp vdd 0 ps_colslice
+cq q 0 10f
+
+* bitline load: 16 idle cells and 26 um of Metal2
+xc0 bl blb 0 vdd 0 ps_bitcell
+xc1 bl blb 0 vdd 0 ps_bitcell
+xc2 bl blb 0 vdd 0 ps_bitcell
+xc3 bl blb 0 vdd 0 ps_bitcell
+xc4 bl blb 0 vdd 0 ps_bitcell
+xc5 bl blb 0 vdd 0 ps_bitcell
+xc6 bl blb 0 vdd 0 ps_bitcell
+xc7 bl blb 0 vdd 0 ps_bitcell
+xc8 bl blb 0 vdd 0 ps_bitcell
+xc9 bl blb 0 vdd 0 ps_bitcell
+xc10 bl blb 0 vdd 0 ps_bitcell
+xc11 bl blb 0 vdd 0 ps_bitcell
+xc12 bl blb 0 vdd 0 ps_bitcell
+xc13 bl blb 0 vdd 0 ps_bitcell
+xc14 bl blb 0 vdd 0 ps_bitcell
+xc15 bl blb 0 vdd 0 ps_bitcell
+cwbl bl 0 5f
+cwblb blb 0 5f
+
+.control
+save q
+
+* search a follows a low decision, search b a high one, each over +-64 mV
+set a_low = -0.064
+set a_high = 0.064
+set b_low = -0.064
+set b_high = 0.064
+set history_errors = 0
+set threshold = $&half
+
+repeat 9
+  let trial = ($a_low + $a_high) / 2
+  set trial_a = $&trial
+  let trial = ($b_low + $b_high) / 2
+  set trial_b = $&trial
+  alterparam xa = $trial_a
+  alterparam xb = $trial_b
+  reset
+  tran 100p 12.3n 0 100p
+  meas tran q_history_low find v(q) at=3.2n
+  meas tran q_a find v(q) at=6.2n
+  meas tran q_history_high find v(q) at=9.2n
+  meas tran q_b find v(q) at=12.2n
+
+  * a high q moves the upper bound down to the split just tried
+  if q_a gt $threshold
+    set a_high = $trial_a
+  else
+    set a_low = $trial_a
+  end
+  if q_b gt $threshold
+    set b_high = $trial_b
+  else
+    set b_low = $trial_b
+  end
+  let errors = $history_errors + (q_history_low gt $threshold) + (q_history_high lt $threshold)
+  set history_errors = $&errors
+
+  * no measure of this step can outlive it
+  destroy all
+end
+
+let flip_low = ($a_low + $a_high) / 2
+let flip_high = ($b_low + $b_high) / 2
+let offset_mv = 500 * (flip_low + flip_high)
+let band_mv = 1000 * (flip_low - flip_high)
+let history_errors = $history_errors
+print offset_mv band_mv history_errors
+.endc
+.end
