@@ -1,8 +1,8 @@
 periphsense bitcell read and write n-curves
 
-* header dip below vdd on the wordline for the write sweep; 0.05 V is the plan's
-* budget and stands until the macro bench measures the lowest vddp
-.param dip=0.05
+* header dip below vdd on the wordline for the write sweep: the lowest vddp of
+* the macro bench was 56 mV below vdd (ff, schematic), so 60 mV is taken
+.param dip=0.06
 .param wlsel=0
 
 vsupply vdd_in 0 {vdd}

@@ -16,6 +16,10 @@ periphsense sleep bench: power-down entry, wake-up read from the collapsed state
 .ic v(xcore.bl0)={vdd*(1-collapsed)} v(xcore.blb0)={vdd*(1-collapsed)} v(xcore.bl1)={vdd*(1-collapsed)} v(xcore.blb1)={vdd*(1-collapsed)} v(xcore.bl2)={vdd*(1-collapsed)} v(xcore.blb2)={vdd*(1-collapsed)} v(xcore.bl3)={vdd*(1-collapsed)} v(xcore.blb3)={vdd*(1-collapsed)} v(xcore.bl4)={vdd*(1-collapsed)} v(xcore.blb4)={vdd*(1-collapsed)} v(xcore.bl5)={vdd*(1-collapsed)} v(xcore.blb5)={vdd*(1-collapsed)} v(xcore.bl6)={vdd*(1-collapsed)} v(xcore.blb6)={vdd*(1-collapsed)} v(xcore.bl7)={vdd*(1-collapsed)} v(xcore.blb7)={vdd*(1-collapsed)}
 .ic v(xcore.bl8)={vdd*(1-collapsed)} v(xcore.blb8)={vdd*(1-collapsed)} v(xcore.bl9)={vdd*(1-collapsed)} v(xcore.blb9)={vdd*(1-collapsed)} v(xcore.bl10)={vdd*(1-collapsed)} v(xcore.blb10)={vdd*(1-collapsed)} v(xcore.bl11)={vdd*(1-collapsed)} v(xcore.blb11)={vdd*(1-collapsed)} v(xcore.bl12)={vdd*(1-collapsed)} v(xcore.blb12)={vdd*(1-collapsed)} v(xcore.bl13)={vdd*(1-collapsed)} v(xcore.blb13)={vdd*(1-collapsed)} v(xcore.bl14)={vdd*(1-collapsed)} v(xcore.blb14)={vdd*(1-collapsed)} v(xcore.bl15)={vdd*(1-collapsed)} v(xcore.blb15)={vdd*(1-collapsed)}
 
+* hold latches start with 0x0f0f on Q, the word of an earlier read
+.ic v(q0)={vdd*1} v(xcore.xhold0.x)={vdd*0} v(q1)={vdd*1} v(xcore.xhold1.x)={vdd*0} v(q2)={vdd*1} v(xcore.xhold2.x)={vdd*0} v(q3)={vdd*1} v(xcore.xhold3.x)={vdd*0} v(q4)={vdd*0} v(xcore.xhold4.x)={vdd*1} v(q5)={vdd*0} v(xcore.xhold5.x)={vdd*1} v(q6)={vdd*0} v(xcore.xhold6.x)={vdd*1} v(q7)={vdd*0} v(xcore.xhold7.x)={vdd*1}
+.ic v(q8)={vdd*1} v(xcore.xhold8.x)={vdd*0} v(q9)={vdd*1} v(xcore.xhold9.x)={vdd*0} v(q10)={vdd*1} v(xcore.xhold10.x)={vdd*0} v(q11)={vdd*1} v(xcore.xhold11.x)={vdd*0} v(q12)={vdd*0} v(xcore.xhold12.x)={vdd*1} v(q13)={vdd*0} v(xcore.xhold13.x)={vdd*1} v(q14)={vdd*0} v(xcore.xhold14.x)={vdd*1} v(q15)={vdd*0} v(xcore.xhold15.x)={vdd*1}
+
 * supplies
 vvdd vdd_source 0 {vdd}
 rvdd vdd_source vdd 1
@@ -106,9 +110,8 @@ save v(vref) i(vvdd) v(xcore.vddp) v(xcore.sae) v(xcore.wl5) v(xcore.wl9) v(xcor
 
 * entry: read word 5 at 10 ns, then CLAMP and HDR_OFF rise while a write of
 * 0x0f0f to word 10 is presented at 20 ns and 30 ns and must not happen
-tran 50p 40n
-let vsupply = v(vref)[0]
-let vth = vsupply / 2
+tran 50p 32n 0 100p
+let vth = v(vref)[0] / 2
 let last = length(time) - 1
 let flips = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -119,7 +122,7 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 let q_wrong = 0
 let read_window = (time ge 16.5n) * (time le 16.9n)
-let held_window = (time ge 39.5n) * (time le 40n)
+let held_window = (time ge 31.5n) * (time le 32n)
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
   let wrong = abs((v(q$b) gt vth) - bit)
@@ -131,9 +134,11 @@ let entry_flips = flips
 let entry_q_wrong = q_wrong
 let entry_wl_peak_mv = wl_peak * 1000
 let entry_ok = (flips eq 0) * (q_wrong eq 0) * (wl_peak lt vth / 2)
+print entry_ok entry_flips entry_q_wrong entry_wl_peak_mv
 
 * wake: from the collapsed state, PD released at the clock fall + 0.2 ns,
-* HDR_OFF falls at once and CLAMP 0.5 ns later; word 9 is read at 20 ns
+* HDR_OFF falls at once and CLAMP 0.5 ns later; word 9 is read at 20 ns, and Q
+* must keep the earlier word until the clock fall at 25 ns
 alterparam collapsed=1
 alterparam t_hdr=15.2n
 alterparam t_clamp=15.7n
@@ -152,7 +157,8 @@ alterparam a3_second=1
 alterparam we_first=0
 alterparam we_second=0
 reset
-tran 50p 30n
+tran 50p 30n 0 100p
+let vth = v(vref)[0] / 2
 let last = length(time) - 1
 let flips = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -162,11 +168,15 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 let q_wrong = 0
+let q_lost = 0
 let read_window = (time ge 29.5n) * (time le 30n)
+let kept_window = (time ge 1n) * (time le 25n)
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit = floor(50115 / 2^$b) - 2 * floor(50115 / 2^($b + 1))
   let wrong = abs((v(q$b) gt vth) - bit)
   let q_wrong = q_wrong + vecmax(wrong * read_window)
+  let old_bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
+  let q_lost = q_lost + vecmax(abs((v(q$b) gt vth) - old_bit) * kept_window)
 end
 meas tran vddp_wake find v(xcore.vddp) at=20n
 meas tran bl_wake find v(xcore.bl0) at=20n
@@ -179,6 +189,8 @@ let bl_wake_mv = bl_wake * 1000
 let sa_in_wake_mv = sa_in_wake * 1000
 let sa_inb_wake_mv = sa_inb_wake * 1000
 let wake_ok = (flips eq 0) * (q_wrong eq 0)
+let q_held = q_lost eq 0
+print wake_ok q_held wake_flips wake_q_wrong vddp_wake_mv bl_wake_mv sa_in_wake_mv sa_inb_wake_mv
 
 * power-down current: collapsed and settled, clock stopped, eleven input pins high
 alterparam clock_on=0
@@ -200,6 +212,7 @@ alterparam we_first=1
 alterparam we_second=1
 reset
 tran 1n 1u 0 5n
+let vth = v(vref)[0] / 2
 let last = length(time) - 1
 let flips = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
@@ -213,9 +226,6 @@ meas tran vddp_settled find v(xcore.vddp) at=1u
 let i_pd_ua = -i_settled * 1e6
 let vddp_pd_mv = vddp_settled * 1000
 let retained = flips eq 0
-
-print entry_ok entry_flips entry_q_wrong entry_wl_peak_mv
-print wake_ok wake_flips wake_q_wrong vddp_wake_mv bl_wake_mv sa_in_wake_mv sa_inb_wake_mv
 print i_pd_ua vddp_pd_mv retained
 .endc
 .end

@@ -1,0 +1,41 @@
+Design failures
+===============
+
+Each entry gives what failed, its cause and the fix. Figures are from the
+schematic, in the run named.
+
+Bitcell write-trip current at fs
+--------------------------------
+
+The first cut of ps_bitcell (pull-down 0.40/0.13, pass gate and pull-up
+0.15/0.13) gave a write-trip current of only -8.2 uA at mean + 3 sigma at fs
+(10 samples of the ncurve bench). The write-trip current between points B and
+C of the N-curve grows with the pull-up, and the minimum-width pull-up was too
+weak. The cell was resized to pull-down 0.70, pass gate 0.20 and pull-up 0.30
+(all L = 0.13 um). A stronger pull-up makes a real write harder, so the write
+with one bitline at VSS was checked in a separate sweep at sf before the sizes
+were kept.
+
+Header dip on the precharge peak
+--------------------------------
+
+A header of 90/0.13 um dipped VDDP by 68 mV on a 2.8 mA, 1.5 ns pulse into
+3 pF at tt, above the 50 mV budget. At 125/0.13 um the dip was 49 mV, but the
+off current at ff 1.32 V 85 C rose to 0.42 uA. A longer channel cuts the
+leakage more than the drive, so the header is 150/0.15 um in 30 fingers: a
+49 mV dip at tt and 0.26 uA off at ff (unit decks of the header).
+
+Slope measure of the macro bench
+--------------------------------
+
+The first macro run at tt gave no figures, because ngspice 45 does not support
+the deriv form of .meas. The bitline slope is now taken from two samples
+0.1 ns apart around WL rise + 0.5 ns.
+
+Vectors across runs of the sleep bench
+--------------------------------------
+
+The first sleep run at tt stopped in its second analysis, because a vector
+made with let belongs to the plot of the run before and is not seen after the
+next tran. The threshold is now taken again after each run, and each run's
+figures are printed at once.
