@@ -48,12 +48,14 @@ rd14 deven_source d14 1k
 rd15 dodd_source d15 1k
 
 * control pins held low: awake
+vpd pd_source 0 0
+rpd pd_source pd 1k
 vhdr hdr_source 0 0
 rhdr hdr_source hdr_off 1k
 vclamp clamp_source 0 0
 rclamp clamp_source clamp 1k
 
-xcore clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 hdr_off clamp vdd 0 ps_core
+xcore clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd hdr_off clamp vdd 0 ps_core
 
 * output loads
 cq0 q0 0 10f

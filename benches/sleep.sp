@@ -7,9 +7,9 @@ periphsense sleep bench: power-down entry, wake-up read from the collapsed state
 .include ../netlist/ps_array_preload.inc
 
 * run settings, changed by alterparam between the three runs
-.param collapsed=0 clock_on=1 t_change=10.3n t_hdr=18n t_clamp=17n
+.param collapsed=0 clock_on=1 t_change=10.3n t_pd=12n t_clamp=20.3n t_hdr=21n
 .param a0_first=1 a1_first=0 a2_first=1 a3_first=0 a0_second=0 a1_second=1 a2_second=0 a3_second=1
-.param we_first=0 we_second=1 hdr_first=0 hdr_second=1 clamp_first=0 clamp_second=1
+.param we_first=0 we_second=1 pd_first=0 pd_second=1 hdr_first=0 hdr_second=1 clamp_first=0 clamp_second=1
 
 * collapsed state: periphery rail and bitlines at 0 V
 .ic v(xcore.vddp)={vdd*(1-collapsed)}
@@ -63,12 +63,14 @@ rd14 d_zero_source d14 1k
 rd15 d_zero_source d15 1k
 
 * power-mode controls, driven in the order of the power-mode table
+vpd pd_source 0 pwl(0 {vdd*pd_first} {t_pd} {vdd*pd_first} {t_pd+0.1n} {vdd*pd_second})
+rpd pd_source pd 1k
 vhdr hdr_source 0 pwl(0 {vdd*hdr_first} {t_hdr} {vdd*hdr_first} {t_hdr+0.1n} {vdd*hdr_second})
 rhdr hdr_source hdr_off 1k
 vclamp clamp_source 0 pwl(0 {vdd*clamp_first} {t_clamp} {vdd*clamp_first} {t_clamp+0.1n} {vdd*clamp_second})
 rclamp clamp_source clamp 1k
 
-xcore clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 hdr_off clamp vdd 0 ps_core
+xcore clk a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15 q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15 pd hdr_off clamp vdd 0 ps_core
 
 * output loads
 cq0 q0 0 10f
@@ -108,8 +110,9 @@ save v(vref) i(vvdd) v(xcore.vddp) v(xcore.sae) v(xcore.wl5) v(xcore.wl9) v(xcor
 + v(xcore.xarray.xc14_0.q) v(xcore.xarray.xc14_1.q) v(xcore.xarray.xc14_2.q) v(xcore.xarray.xc14_3.q) v(xcore.xarray.xc14_4.q) v(xcore.xarray.xc14_5.q) v(xcore.xarray.xc14_6.q) v(xcore.xarray.xc14_7.q) v(xcore.xarray.xc14_8.q) v(xcore.xarray.xc14_9.q) v(xcore.xarray.xc14_10.q) v(xcore.xarray.xc14_11.q) v(xcore.xarray.xc14_12.q) v(xcore.xarray.xc14_13.q) v(xcore.xarray.xc14_14.q) v(xcore.xarray.xc14_15.q)
 + v(xcore.xarray.xc15_0.q) v(xcore.xarray.xc15_1.q) v(xcore.xarray.xc15_2.q) v(xcore.xarray.xc15_3.q) v(xcore.xarray.xc15_4.q) v(xcore.xarray.xc15_5.q) v(xcore.xarray.xc15_6.q) v(xcore.xarray.xc15_7.q) v(xcore.xarray.xc15_8.q) v(xcore.xarray.xc15_9.q) v(xcore.xarray.xc15_10.q) v(xcore.xarray.xc15_11.q) v(xcore.xarray.xc15_12.q) v(xcore.xarray.xc15_13.q) v(xcore.xarray.xc15_14.q) v(xcore.xarray.xc15_15.q)
 
-* entry: read word 5 at 10 ns, then CLAMP and HDR_OFF rise while a write of
-* 0x0f0f to word 10 is presented at 20 ns and 30 ns and must not happen
+* entry: word 5 is read at 10 ns and PD rises at 12 ns; CLAMP follows the
+* rise at 20 ns and HDR_OFF comes 0.7 ns later, while a write of 0x0f0f to
+* word 10 is presented at 20 ns and 30 ns and must not happen
 tran 50p 32n 0 100p
 let vth = v(vref)[0] / 2
 let last = length(time) - 1
@@ -121,14 +124,14 @@ foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   end
 end
 let q_wrong = 0
-let read_window = (time ge 16.5n) * (time le 16.9n)
+let read_window = (time ge 19.5n) * (time le 19.9n)
 let held_window = (time ge 31.5n) * (time le 32n)
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   let bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
   let wrong = abs((v(q$b) gt vth) - bit)
   let q_wrong = q_wrong + vecmax(wrong * read_window) + vecmax(wrong * held_window)
 end
-let clamped = (time ge 18n)
+let clamped = (time ge 15n)
 let wl_peak = vecmax(v(xcore.wl10) * clamped)
 let entry_flips = flips
 let entry_q_wrong = q_wrong
@@ -137,9 +140,12 @@ let entry_ok = (flips eq 0) * (q_wrong eq 0) * (wl_peak lt vth / 2)
 print entry_ok entry_flips entry_q_wrong entry_wl_peak_mv
 
 * wake: from the collapsed state, PD released at the clock fall + 0.2 ns,
-* HDR_OFF falls at once and CLAMP 0.5 ns later; word 9 is read at 20 ns, and Q
+* HDR_OFF falls with it and CLAMP 0.5 ns later; word 9 is read at 20 ns, and Q
 * must keep the earlier word until the clock fall at 25 ns
 alterparam collapsed=1
+alterparam t_pd=15.2n
+alterparam pd_first=1
+alterparam pd_second=0
 alterparam t_hdr=15.2n
 alterparam t_clamp=15.7n
 alterparam hdr_first=1
@@ -194,6 +200,8 @@ print wake_ok q_held wake_flips wake_q_wrong vddp_wake_mv bl_wake_mv sa_in_wake_
 
 * power-down current: collapsed and settled, clock stopped, eleven input pins high
 alterparam clock_on=0
+alterparam pd_first=1
+alterparam pd_second=1
 alterparam hdr_first=1
 alterparam clamp_first=1
 alterparam t_hdr=2u

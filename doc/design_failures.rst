@@ -39,3 +39,14 @@ The first sleep run at tt stopped in its second analysis, because a vector
 made with let belongs to the plot of the run before and is not seen after the
 next tran. The threshold is now taken again after each run, and each run's
 figures are printed at once.
+
+Q lost at wake-up before the wake read
+--------------------------------------
+
+In the first sleep run with the hold control (tt), Q showed the power-up word
+of the SR latch from about 16 ns, well before the CLK fall of the wake read at
+25 ns. HOLD was cleared by SAE, and the clock fall at 15 ns, which comes just
+before the release, makes an SAE pulse while VDDP ramps up; CLAMP fell at
+15.7 ns, inside that pulse. HOLD is now cleared only by an SAE that follows a
+WLEN pulse after CLAMP has fallen (an arm latch on VDD), and the sleep run at
+tt keeps the word until 25 ns.

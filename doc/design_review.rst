@@ -148,3 +148,70 @@ Review of the plan
      - The latch presents a state-independent load, and the offset bench
        starts each decision from the opposite one and prints the band.
      - offset bench prints band_mv.
+
+Second review of the plan
+-------------------------
+
+A second reading of the plan and the specification found five more cases. Each
+was checked by the shortest run that could show it, or is held for the part
+that is not built yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - A read starts at 0 ns and PD rises at 2 ns. A sequencer with edges at
+       5 and 10 ns can raise CLAMP only at the fall, which closes the Q hold
+       latch on the word before, or at the rise, after WLEN has started, so
+       a short wordline and write pulse can hit a retained word when WE is
+       high.
+     - serious
+     - ps_core takes PD through a latch that is open while CLK is low, and
+       its output ACCESS is a third input of WLEN in ps_phase. PD stops the
+       next access but not SAE, so CLAMP can follow the rise R, then
+       HDR_OFF. This changes the ports of ps_core and ps_phase.
+     - sleep bench entry run: PD at 12 ns, CLAMP at 20.3 ns, HDR_OFF at
+       21 ns, with a write to word 10 presented at 20 and 30 ns; Q, every
+       cell and the wordline are checked (wake_read runs it at every
+       corner). The sequencer's own timing is not built yet.
+   * - R2
+     - A decoder that maps two addresses to one row passes every row, since
+       only words 0 and 15 are accessed.
+     - serious
+     - The decode bench stores 16 distinct words by .ic and reads all 16
+       addresses.
+     - own row decode_all_words, at tt.
+   * - R3
+     - The power-down current counts only the output cells of ps_pmseq in
+       transistors, and a sequencer that leaks 0.15 uA more passes falsely.
+     - serious
+     - powerdown_current is to simulate the whole routed ps_pmseq in kit
+       standard-cell transistors on VDD, with CLK running.
+     - Not built yet: ps_pmseq does not exist; the rule is in its open item.
+   * - R4
+     - At wake-up the Q hold latch opens with CLAMP and shows the power-up
+       word of the SR latch until the wake read resolves.
+     - serious
+     - HOLD is a separate always-on latch, set by CLAMP and cleared by the
+       SAE of the first access after CLAMP falls. An arm latch, set by
+       WLEN, keeps the SAE that the VDDP ramp makes during the release
+       from clearing it early (a first version without it lost the word in
+       the sleep run at tt).
+     - sleep bench wake run: Q starts with an earlier word and must keep it
+       until the CLK fall of the wake read; own row wake_q_held at every
+       corner.
+   * - R5
+     - Reset released with PD already low is undefined: an edge detector
+       leaves the macro asleep, and a level detector can wake it with no
+       setup to CLK.
+     - minor
+     - The release of RST_N with PD low is to act as a PD release, with the
+       same CLK-low and t_wake condition; reset is to be tested with PD low
+       and high.
+     - Not built yet: ps_pmseq does not exist; the rule is in its open item.

@@ -1,11 +1,16 @@
-.subckt ps_core CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 HDR_OFF CLAMP VDD VSS
+.subckt ps_core CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD HDR_OFF CLAMP VDD VSS
 
 * periphery rail
 xheader HDR_OFF VDDP VDD ps_header
 xdecap VDDP VSS cap_cmim w=45u l=45u
 
+* access block: PD, taken while CLK is low, stops the next access but lets
+* SAE finish the one before, so CLAMP can follow the next rising edge
+xclock_inv CLK CLK_N VDDP VDD VSS ps_wldrv
+xlatch_pd PD CLK_N CLK PD_Q ACCESS VDDP VDD VSS ps_inlatch
+
 * phases
-xphase CLK CLAMP WLEN PRE_N SAE LE LE_N VDDP VDD VSS ps_phase
+xphase CLK CLAMP ACCESS WLEN PRE_N SAE LE LE_N VDDP VDD VSS ps_phase
 
 * input latches
 xlatch_a0 A0 LE LE_N A0_Q A0_QB VDDP VDD VSS ps_inlatch
@@ -56,9 +61,14 @@ xcol13 BL13 BLB13 PRE_N SAE WEN D13_Q SA_Q13 VDDP VDD VSS ps_colslice
 xcol14 BL14 BLB14 PRE_N SAE WEN D14_Q SA_Q14 VDDP VDD VSS ps_colslice
 xcol15 BL15 BLB15 PRE_N SAE WEN D15_Q SA_Q15 VDDP VDD VSS ps_colslice
 
-* output hold, always on; set by CLAMP and cleared by the first SAE after it
+* output hold, always on; set by CLAMP and cleared by the SAE of the first
+* access after it. The arm latch keeps the SAE that the wake-up ramp can make
+* before that access from clearing it.
 xhold_inv CLAMP CLAMP_N VDD VDD VSS ps_wldrv
-xhold_reset SAE CLAMP_N RESET_N VDD VDD VSS ps_nand2
+xarm_inv WLEN WLEN_N VDD VDD VSS ps_wldrv
+xarm_set WLEN_N ARMED_N ARMED VDD VDD VSS ps_nand2
+xarm_clear CLAMP_N ARMED ARMED_N VDD VDD VSS ps_nand2
+xhold_reset SAE CLAMP_N ARMED RESET_N VDD VDD VSS ps_nand3
 xhold_set CLAMP_N HOLD_N HOLD VDD VDD VSS ps_nand2
 xhold_clear RESET_N HOLD HOLD_N VDD VDD VSS ps_nand2
 xhold0 SA_Q0 HOLD Q0 VDD VSS ps_qhold

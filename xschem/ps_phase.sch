@@ -6,6 +6,7 @@ S {}
 E {}
 C {ipin.sym} 0 0 0 0 {name=p1 lab=CLK}
 C {ipin.sym} 0 40 0 0 {name=p2 lab=CLAMP}
+C {ipin.sym} 0 60 0 0 {name=p11 lab=ACCESS}
 C {opin.sym} 0 80 0 0 {name=p3 lab=WLEN}
 C {opin.sym} 0 120 0 0 {name=p4 lab=PRE_N}
 C {opin.sym} 0 160 0 0 {name=p5 lab=SAE}
@@ -50,17 +51,17 @@ C {lab_pin.sym} 880 200 0 0 {name=l21 lab=CLAMP_N}
 C {lab_pin.sym} 920 170 0 0 {name=l22 lab=VDDP}
 C {lab_pin.sym} 920 230 0 0 {name=l23 lab=WLEN_N}
 C {lab_pin.sym} 920 200 0 0 {name=l24 lab=VDD}
-T {1.5/0.13: drives the wlen inverter} 1540 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M7 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.0/0.13: stack of three matches the pull-up} 1540 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 1600 200 0 0 {name=M7 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l25 lab=CLK}
 C {lab_pin.sym} 1620 170 0 0 {name=l26 lab=WLEN_N}
 C {lab_pin.sym} 1620 230 0 0 {name=l27 lab=w1}
 C {lab_pin.sym} 1620 200 0 0 {name=l28 lab=VSS}
-T {1.5/0.13: drives the wlen inverter} 2240 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M8 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.0/0.13: stack of three matches the pull-up} 2240 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M8 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=l29 lab=CLAMP_N}
 C {lab_pin.sym} 2320 170 0 0 {name=l30 lab=w1}
-C {lab_pin.sym} 2320 230 0 0 {name=l31 lab=VSS}
+C {lab_pin.sym} 2320 230 0 0 {name=l31 lab=w2}
 C {lab_pin.sym} 2320 200 0 0 {name=l32 lab=VSS}
 T {wlen pull-up 2.0/0.13: slow rise keeps the wordline behind pre_n} 140 320 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_pmos.sym} 200 400 0 0 {name=M9 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
@@ -254,3 +255,15 @@ C {lab_pin.sym} 2280 1800 0 0 {name=l157 lab=d4}
 C {lab_pin.sym} 2320 1770 0 0 {name=l158 lab=p1}
 C {lab_pin.sym} 2320 1830 0 0 {name=l159 lab=VSS}
 C {lab_pin.sym} 2320 1800 0 0 {name=l160 lab=VSS}
+T {1.5/0.13: access gate, as the other pull-ups} 2940 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 3000 200 0 0 {name=M41 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+C {lab_pin.sym} 2980 200 0 0 {name=l161 lab=ACCESS}
+C {lab_pin.sym} 3020 170 0 0 {name=l162 lab=VDDP}
+C {lab_pin.sym} 3020 230 0 0 {name=l163 lab=WLEN_N}
+C {lab_pin.sym} 3020 200 0 0 {name=l164 lab=VDD}
+T {2.0/0.13: stack of three matches the pull-up} 3640 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 3700 200 0 0 {name=M42 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {lab_pin.sym} 3680 200 0 0 {name=l165 lab=ACCESS}
+C {lab_pin.sym} 3720 170 0 0 {name=l166 lab=w2}
+C {lab_pin.sym} 3720 230 0 0 {name=l167 lab=VSS}
+C {lab_pin.sym} 3720 200 0 0 {name=l168 lab=VSS}
