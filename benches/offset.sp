@@ -78,7 +78,7 @@ repeat 9
   alterparam xa = $trial_a
   alterparam xb = $trial_b
   reset
-  tran 100p 12.3n 0 100p
+  tran 20p 12.3n 0 50p
   meas tran q_history_low find v(q) at=3.2n
   meas tran q_a find v(q) at=6.2n
   meas tran q_history_high find v(q) at=9.2n

@@ -11,6 +11,11 @@ periphsense sleep bench: power-down entry, wake-up read from the collapsed state
 .param a0_first=1 a1_first=0 a2_first=1 a3_first=0 a0_second=0 a1_second=1 a2_second=0 a3_second=1
 .param we_first=0 we_second=1 pd_first=0 pd_second=1 hdr_first=0 hdr_second=1 clamp_first=0 clamp_second=1
 
+* A shunt of 1 TOhm on every node lets the collapsed operating point converge
+* at ss, where it otherwise falls back to a transient op that loses the .ic
+* states. It adds about 2 nA to the power-down current.
+.option rshunt=1e12
+
 * collapsed state: periphery rail and bitlines at 0 V
 .ic v(xcore.vddp)={vdd*(1-collapsed)}
 .ic v(xcore.bl0)={vdd*(1-collapsed)} v(xcore.blb0)={vdd*(1-collapsed)} v(xcore.bl1)={vdd*(1-collapsed)} v(xcore.blb1)={vdd*(1-collapsed)} v(xcore.bl2)={vdd*(1-collapsed)} v(xcore.blb2)={vdd*(1-collapsed)} v(xcore.bl3)={vdd*(1-collapsed)} v(xcore.blb3)={vdd*(1-collapsed)} v(xcore.bl4)={vdd*(1-collapsed)} v(xcore.blb4)={vdd*(1-collapsed)} v(xcore.bl5)={vdd*(1-collapsed)} v(xcore.blb5)={vdd*(1-collapsed)} v(xcore.bl6)={vdd*(1-collapsed)} v(xcore.blb6)={vdd*(1-collapsed)} v(xcore.bl7)={vdd*(1-collapsed)} v(xcore.blb7)={vdd*(1-collapsed)}

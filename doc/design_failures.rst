@@ -50,3 +50,24 @@ before the release, makes an SAE pulse while VDDP ramps up; CLAMP fell at
 15.7 ns, inside that pulse. HOLD is now cleared only by an SAE that follows a
 WLEN pulse after CLAMP has fallen (an arm latch on VDD), and the sleep run at
 tt keeps the word until 25 ns.
+
+Collapsed operating point at ss
+-------------------------------
+
+In the first whole sign-off run, the sleep bench at ss did not finish within
+its 20 minutes, and its wake run lost the word held on Q. With VDDP and the
+bitlines held at 0 V by .ic, the operating point at 0 C failed gmin and
+source stepping and fell back to a transient op, which does not keep the .ic
+states of the hold latches. A shunt of 1 TOhm on every node (.option
+rshunt=1e12 in the sleep bench) lets the operating point converge. It adds
+about 1.5 nA to the power-down current at tt (0.0195 to 0.0205 uA), and the
+sleep run at ss now passes in 5.5 CPU-minutes.
+
+Time step in the offset bench
+-----------------------------
+
+Two of 150 offset samples (ff seed 11, fs seed 16) stopped with "timestep too
+small" on the supply node, at the same time point in every search step. The
+transient had a 100 ps maximum step. With a 20 ps step and a 50 ps maximum
+step both samples complete (offsets of -3.9 and -1.8 mV) at the same CPU time,
+and 30 samples at ff and at fs run clean (sigma 5.28 and 4.72 mV).
