@@ -1,7 +1,8 @@
 periphsense bitcell read and write n-curves
 
 * header dip below vdd on the wordline for the write sweep: the lowest vddp of
-* the macro bench was 56 mV below vdd (ff, schematic), so 60 mV is taken
+* the macro bench is 58 mV below vdd (ff, schematic, whole sign-off run), so
+* 60 mV is taken
 .param dip=0.06
 .param wlsel=0
 

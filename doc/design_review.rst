@@ -5,8 +5,8 @@ The plan of the macro was reviewed against the specification before design
 work, by working concrete cases through it. Each finding below was checked
 against the plan, the plan was changed where the case held, and no limit was
 eased. The last column names the bench or row that covers the case, or says
-plainly that it is not covered yet. Status is that of the schematic at typical
-unless a row says otherwise.
+plainly that it is not covered yet. Every covering row runs at its corners on
+the schematic in the whole sign-off run; no block is drawn yet.
 
 Review of the plan
 ------------------
@@ -71,7 +71,7 @@ Review of the plan
      - Q is held by an always-on latch (ps_qhold) closed while HOLD is high;
        HOLD is set by CLAMP.
      - sleep bench entry run (Q checked before and after CLAMP and HDR_OFF
-       rise); seq_sim not built yet.
+       rise), own row entry_blocks_access; seq_sim not built yet.
    * - DR7
      - A sleep bench that waits for VDDP to collapse runs for milliseconds at
        ss, and a short power-down tests a live rail.
@@ -178,8 +178,8 @@ that is not built yet.
        HDR_OFF. This changes the ports of ps_core and ps_phase.
      - sleep bench entry run: PD at 12 ns, CLAMP at 20.3 ns, HDR_OFF at
        21 ns, with a write to word 10 presented at 20 and 30 ns; Q, every
-       cell and the wordline are checked (wake_read runs it at every
-       corner). The sequencer's own timing is not built yet.
+       cell and the wordline are checked in the own row entry_blocks_access
+       at every corner. The sequencer's own timing is not built yet.
    * - R2
      - A decoder that maps two addresses to one row passes every row, since
        only words 0 and 15 are accessed.

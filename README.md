@@ -16,7 +16,7 @@ first read after wake-up is right with no dummy cycle.
  +v-----v-----v-----v------v------v--------v----------------------------+-----+
  | ps_core                                                                    |
  |  ps_inlatch x21 (open while CLK and WLEN are low)    ps_qhold x16 on VDD   |
- |  PD latch (open while CLK is low) -> ACCESS           hold control on VDD   |
+ |  PD latch (open while CLK is low) -> ACCESS          hold control on VDD   |
  |  ps_phase: CLK, CLAMP, ACCESS -> WLEN, PRE_N, SAE, LE                      |
  |  ps_header: VDD -> VDDP, off while HDR_OFF is high                         |
  |  ps_rowdec: 2 x (2 to 4) predecode, NAND3 and driver a row                 |
@@ -36,11 +36,45 @@ below.
 
 Every figure below comes from the schematic (xschem leaf netlists with kit
 junction areas and estimated wire loads), simulated by ngspice 45 through
-`signoff`. No block is drawn yet, so no figure is from an extracted layout,
-and rows that the specification names on the extracted slice are judged on
-the schematic for now. The run column names the command that made the figure.
+`signoff`. No block is drawn yet, so no figure is from an extracted layout.
+All figures are from one whole sign-off run, `make test` (`signoff run
+signoff/periphsense.toml`) of this revision on 8 cores, on the schematic. The
+worst corner is named; a mismatch row gives the statistic over 30 fixed-seed
+samples at each corner.
 
-RESULTS_TABLE
+| row | limit | figure | worst corner | view |
+|---|---|---|---|---|
+| function_typical | 0 wrong bits at tt | 0 | tt | schematic |
+| function | 0 wrong bits at every corner | 0 at all five corners | - | schematic |
+| bitline_split | at least 120 mV (ss, sf, fs) | 1124.8 mV | sf | schematic |
+| bitline_split_low_supply | at least 120 mV (tt, ff at 1.08 V) | 1120.7 mV | ff, 1.08 V | schematic |
+| read_access_cold | at most 8 ns | 6.89 ns | ss, 0 C | schematic |
+| read_access_hot | at most 8 ns | 6.86 ns | ss, 85 C | schematic |
+| active_power | at most 600 uW | 271.3 uW | tt | schematic |
+| sae_to_output (stretch) | at most 0.8 ns | 0.769 ns | tt | schematic |
+| offset_sigma | sigma at most 10 mV | 5.28 mV (4.16 to 5.28 over the corners) | ff | schematic |
+| offset_sigma_stretch (stretch) | sigma at most 6 mV | 5.28 mV | ff | schematic |
+| read_svnm | mean - 3 sigma at least 100 mV | 341.6 mV | fs | schematic |
+| write_trip_current | mean + 3 sigma at most -5 uA | -12.9 uA | ss | schematic |
+| wake_read | 1 (right) | 1 at all five corners | - | schematic |
+| powerdown_current | at most 2 uA | 1.18 uA | ff | schematic |
+| powerdown_retention | 1 (all retained) | 1 | ff | schematic |
+| model_split | at most 10 % | not built yet | - | - |
+| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | not built yet | - | - |
+| decode_all_words (own row) | 0 wrong bits | 0 | tt | schematic |
+| wake_q_held (own row) | 1 (kept) | 1 at all five corners | - | schematic |
+| entry_blocks_access (own row) | 1 (right) | 1 at all five corners | - | schematic |
+
+The specification asks for offset_sigma, the read access rows and
+sae_to_output on the extracted column slice. The slice is not drawn yet, so
+these figures are from the schematic and the rows stay open in
+`signoff/pending` for the drawn slice.
+
+Figures recorded by the same run with no limit of their own: the lowest VDDP
+is 1262 mV at ff 1.32 V (a dip of 58 mV on the precharge peak, against the
+plan's 50 mV), the bitline slope 0.5 ns after the wordline rises is
+-322 mV/ns at tt, and SAE to Q is 1.29 ns at ss. At the wake edge VDDP, the
+bitlines and the amplifier inputs are within 1 mV of vdd at every corner.
 
 ## Setup and use
 
@@ -111,9 +145,24 @@ fall + 0.2 ns.
 | decode | ps_core with 16 distinct words stored by .ic, read back at all 16 addresses | decode_all_words |
 | offset | ps_colslice with 16 idle cells on its bitlines, a 9-step search of the flipping split from each history, one mismatch sample a run | offset_sigma, offset_sigma_stretch |
 | ncurve | ps_bitcell read N-curve and write-trip N-curve (wordline at the lowest VDDP of the macro), figures by tools/ncurve.tcl | read_svnm, write_trip_current |
-| sleep | ps_core: ordered entry with a write presented and blocked; wake-up read from the collapsed state; power-down current settled from that state with 11 of the 21 input pins high | wake_read, wake_q_held, powerdown_current, powerdown_retention |
+| sleep | ps_core: ordered entry with a write presented and blocked; wake-up read from the collapsed state; power-down current settled from that state with 11 of the 21 input pins high | wake_read, wake_q_held, entry_blocks_access, powerdown_current, powerdown_retention |
 
-CPU_TABLE
+Run times from the same sign-off run, read from the creation and last
+write of each run's log, with eight single-threaded runs sharing eight
+cores:
+
+| testbench | runs | time of one run | target |
+|---|---|---|---|
+| macro | 8 | 4.6 to 5.5 min | 6 min |
+| sleep | 5 | 5.5 to 5.7 min | 6 min |
+| decode | 1 | 9.0 min | none |
+| offset | 150 | 13 to 21 s, median 15 s | 20 s |
+| ncurve | 150 | under 1 s | 5 s |
+
+The slowest offset samples miss the 20 s target by about 1 s. Each sample
+makes 36 decisions (9 search steps of four) with a 20 ps time step, which two
+samples at ff and fs needed to converge. The whole of `.ci/run` took
+18 min 56 s on 8 cores, against a target of 25 min.
 
 ## Files
 
