@@ -70,7 +70,9 @@ test ncurve-1.5 {wti is the negative peak between B and C} -body {
     near [dict get $values wti_ua] -20.0 0.1
 } -result 1
 
-# sign convention of the bench: current into q, negative at 0 V
+# sign convention of the bench: current into q, negative at 0 V. The files
+# bench_read.dat and bench_write.dat are the wrdata output of benches/ncurve.sp
+# at tt with no mismatch; the other sweeps are written by make_cases.tcl.
 test ncurve-2.1 {bench sweep at tt is accepted and reads as a stable cell} -body {
     lassign [extract bench_read.dat bench_write.dat] status output errors
     set values [figures $output]
