@@ -153,16 +153,17 @@ cores:
 
 | testbench | runs | time of one run | target |
 |---|---|---|---|
-| macro | 8 | 4.6 to 5.5 min | 6 min |
-| sleep | 5 | 5.5 to 5.7 min | 6 min |
-| decode | 1 | 9.0 min | none |
+| macro | 8 | 4.2 to 5.0 min | 6 min |
+| sleep | 5 | 5.8 to 5.9 min | 6 min |
+| decode | 1 | 10.2 min | none |
 | offset | 150 | 13 to 21 s, median 15 s | 20 s |
 | ncurve | 150 | under 1 s | 5 s |
 
 The slowest offset samples miss the 20 s target by about 1 s. Each sample
 makes 36 decisions (9 search steps of four) with a 20 ps time step, which two
-samples at ff and fs needed to converge. The whole of `.ci/run` took
-18 min 56 s on 8 cores, against a target of 25 min.
+samples at ff and fs needed to converge. The sleep runs are within 0.2 min
+of their target. The whole of `.ci/run` took 19 min 41 s on 8 cores, against
+a target of 25 min.
 
 ## Files
 
