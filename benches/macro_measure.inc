@@ -1,0 +1,54 @@
+.control
+save v(vref) i(vvdd) v(xcore.sae) v(xcore.vddp) v(xcore.wl0) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xcore.bl0) v(xcore.blb0) v(xcore.bl1) v(xcore.blb1) v(xcore.bl2) v(xcore.blb2) v(xcore.bl3) v(xcore.blb3) v(xcore.bl4) v(xcore.blb4) v(xcore.bl5) v(xcore.blb5) v(xcore.bl6) v(xcore.blb6) v(xcore.bl7) v(xcore.blb7) v(xcore.bl8) v(xcore.blb8) v(xcore.bl9) v(xcore.blb9) v(xcore.bl10) v(xcore.blb10) v(xcore.bl11) v(xcore.blb11) v(xcore.bl12) v(xcore.blb12) v(xcore.bl13) v(xcore.blb13) v(xcore.bl14) v(xcore.blb14) v(xcore.bl15) v(xcore.blb15)
+tran 50p 100n
+
+let vsupply = v(vref)[0]
+let vth = vsupply / 2
+compose rise values 10n 20n 30n 40n 50n 60n 70n 80n 90n
+compose expect values 21845 43690 21845 43690 21845 43690 21845 43690 43690
+compose isread values 0 0 1 1 1 1 1 0 1
+let errors = 0
+let access = 0
+let sae_to_q = 0
+let split = 10
+
+foreach k 0 1 2 3 4 5 6 7 8
+  let start = rise[$k]
+  let finish = start + 9.9n
+  let window = (time ge start) * (time le finish)
+  let late = (time ge finish - 0.2n) * (time le finish)
+  let sae_high = (v(xcore.sae) gt vth) * window
+  let t_sae = vecmin(sae_high * time + (1 - sae_high) * 1)
+  let near_sae = (time ge t_sae - 50p) * (time le t_sae + 50p)
+  foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let bit = floor(expect[$k] / 2^$b) - 2 * floor(expect[$k] / 2^($b + 1))
+    let wrong = abs((v(q$b) gt vth) - bit)
+    let errors = errors + vecmax(wrong * late)
+    let valid = vecmax(wrong * window * time) - start
+    if isread[$k] > 0
+      let access = access + (valid gt access) * (valid - access)
+      let resolve = valid + start - t_sae
+      let sae_to_q = sae_to_q + (resolve gt sae_to_q) * (resolve - sae_to_q)
+      let signed = vecmin(((v(xcore.bl$b) - v(xcore.blb$b)) * (2 * bit - 1)) * near_sae + (1 - near_sae) * 10)
+      let split = split + (signed lt split) * (signed - split)
+    end
+  end
+end
+
+meas tran i_reads avg i(vvdd) from=30n to=70n
+meas tran vddp_low min v(xcore.vddp) from=10n to=100n
+meas tran t_wl0 when v(xcore.wl0)=$&vth rise=2
+let t_before = t_wl0 + 0.45n
+let t_after = t_wl0 + 0.55n
+meas tran blb_before find v(xcore.blb0) at=$&t_before
+meas tran blb_after find v(xcore.blb0) at=$&t_after
+
+let split_mv = split * 1000
+let t_access_ns = access * 1e9
+let t_sae_q_ns = sae_to_q * 1e9
+let p_active_uw = -i_reads * vsupply * 1e6
+let vddp_min_mv = vddp_low * 1000
+let bl_slope_mv_ns = (blb_after - blb_before) / 0.1n * 1e-6
+print errors split_mv t_access_ns t_sae_q_ns p_active_uw vddp_min_mv bl_slope_mv_ns
+.endc

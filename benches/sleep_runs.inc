@@ -1,0 +1,146 @@
+.control
+save v(vref) i(vvdd) v(xcore.vddp) v(xcore.sae) v(xcore.wl5) v(xcore.wl9) v(xcore.wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
++ v(xcore.bl0) v(xcore.blb0)
++ v(xcore.xarray.xc0_0.q) v(xcore.xarray.xc0_1.q) v(xcore.xarray.xc0_2.q) v(xcore.xarray.xc0_3.q) v(xcore.xarray.xc0_4.q) v(xcore.xarray.xc0_5.q) v(xcore.xarray.xc0_6.q) v(xcore.xarray.xc0_7.q) v(xcore.xarray.xc0_8.q) v(xcore.xarray.xc0_9.q) v(xcore.xarray.xc0_10.q) v(xcore.xarray.xc0_11.q) v(xcore.xarray.xc0_12.q) v(xcore.xarray.xc0_13.q) v(xcore.xarray.xc0_14.q) v(xcore.xarray.xc0_15.q)
++ v(xcore.xarray.xc1_0.q) v(xcore.xarray.xc1_1.q) v(xcore.xarray.xc1_2.q) v(xcore.xarray.xc1_3.q) v(xcore.xarray.xc1_4.q) v(xcore.xarray.xc1_5.q) v(xcore.xarray.xc1_6.q) v(xcore.xarray.xc1_7.q) v(xcore.xarray.xc1_8.q) v(xcore.xarray.xc1_9.q) v(xcore.xarray.xc1_10.q) v(xcore.xarray.xc1_11.q) v(xcore.xarray.xc1_12.q) v(xcore.xarray.xc1_13.q) v(xcore.xarray.xc1_14.q) v(xcore.xarray.xc1_15.q)
++ v(xcore.xarray.xc2_0.q) v(xcore.xarray.xc2_1.q) v(xcore.xarray.xc2_2.q) v(xcore.xarray.xc2_3.q) v(xcore.xarray.xc2_4.q) v(xcore.xarray.xc2_5.q) v(xcore.xarray.xc2_6.q) v(xcore.xarray.xc2_7.q) v(xcore.xarray.xc2_8.q) v(xcore.xarray.xc2_9.q) v(xcore.xarray.xc2_10.q) v(xcore.xarray.xc2_11.q) v(xcore.xarray.xc2_12.q) v(xcore.xarray.xc2_13.q) v(xcore.xarray.xc2_14.q) v(xcore.xarray.xc2_15.q)
++ v(xcore.xarray.xc3_0.q) v(xcore.xarray.xc3_1.q) v(xcore.xarray.xc3_2.q) v(xcore.xarray.xc3_3.q) v(xcore.xarray.xc3_4.q) v(xcore.xarray.xc3_5.q) v(xcore.xarray.xc3_6.q) v(xcore.xarray.xc3_7.q) v(xcore.xarray.xc3_8.q) v(xcore.xarray.xc3_9.q) v(xcore.xarray.xc3_10.q) v(xcore.xarray.xc3_11.q) v(xcore.xarray.xc3_12.q) v(xcore.xarray.xc3_13.q) v(xcore.xarray.xc3_14.q) v(xcore.xarray.xc3_15.q)
++ v(xcore.xarray.xc4_0.q) v(xcore.xarray.xc4_1.q) v(xcore.xarray.xc4_2.q) v(xcore.xarray.xc4_3.q) v(xcore.xarray.xc4_4.q) v(xcore.xarray.xc4_5.q) v(xcore.xarray.xc4_6.q) v(xcore.xarray.xc4_7.q) v(xcore.xarray.xc4_8.q) v(xcore.xarray.xc4_9.q) v(xcore.xarray.xc4_10.q) v(xcore.xarray.xc4_11.q) v(xcore.xarray.xc4_12.q) v(xcore.xarray.xc4_13.q) v(xcore.xarray.xc4_14.q) v(xcore.xarray.xc4_15.q)
++ v(xcore.xarray.xc5_0.q) v(xcore.xarray.xc5_1.q) v(xcore.xarray.xc5_2.q) v(xcore.xarray.xc5_3.q) v(xcore.xarray.xc5_4.q) v(xcore.xarray.xc5_5.q) v(xcore.xarray.xc5_6.q) v(xcore.xarray.xc5_7.q) v(xcore.xarray.xc5_8.q) v(xcore.xarray.xc5_9.q) v(xcore.xarray.xc5_10.q) v(xcore.xarray.xc5_11.q) v(xcore.xarray.xc5_12.q) v(xcore.xarray.xc5_13.q) v(xcore.xarray.xc5_14.q) v(xcore.xarray.xc5_15.q)
++ v(xcore.xarray.xc6_0.q) v(xcore.xarray.xc6_1.q) v(xcore.xarray.xc6_2.q) v(xcore.xarray.xc6_3.q) v(xcore.xarray.xc6_4.q) v(xcore.xarray.xc6_5.q) v(xcore.xarray.xc6_6.q) v(xcore.xarray.xc6_7.q) v(xcore.xarray.xc6_8.q) v(xcore.xarray.xc6_9.q) v(xcore.xarray.xc6_10.q) v(xcore.xarray.xc6_11.q) v(xcore.xarray.xc6_12.q) v(xcore.xarray.xc6_13.q) v(xcore.xarray.xc6_14.q) v(xcore.xarray.xc6_15.q)
++ v(xcore.xarray.xc7_0.q) v(xcore.xarray.xc7_1.q) v(xcore.xarray.xc7_2.q) v(xcore.xarray.xc7_3.q) v(xcore.xarray.xc7_4.q) v(xcore.xarray.xc7_5.q) v(xcore.xarray.xc7_6.q) v(xcore.xarray.xc7_7.q) v(xcore.xarray.xc7_8.q) v(xcore.xarray.xc7_9.q) v(xcore.xarray.xc7_10.q) v(xcore.xarray.xc7_11.q) v(xcore.xarray.xc7_12.q) v(xcore.xarray.xc7_13.q) v(xcore.xarray.xc7_14.q) v(xcore.xarray.xc7_15.q)
++ v(xcore.xarray.xc8_0.q) v(xcore.xarray.xc8_1.q) v(xcore.xarray.xc8_2.q) v(xcore.xarray.xc8_3.q) v(xcore.xarray.xc8_4.q) v(xcore.xarray.xc8_5.q) v(xcore.xarray.xc8_6.q) v(xcore.xarray.xc8_7.q) v(xcore.xarray.xc8_8.q) v(xcore.xarray.xc8_9.q) v(xcore.xarray.xc8_10.q) v(xcore.xarray.xc8_11.q) v(xcore.xarray.xc8_12.q) v(xcore.xarray.xc8_13.q) v(xcore.xarray.xc8_14.q) v(xcore.xarray.xc8_15.q)
++ v(xcore.xarray.xc9_0.q) v(xcore.xarray.xc9_1.q) v(xcore.xarray.xc9_2.q) v(xcore.xarray.xc9_3.q) v(xcore.xarray.xc9_4.q) v(xcore.xarray.xc9_5.q) v(xcore.xarray.xc9_6.q) v(xcore.xarray.xc9_7.q) v(xcore.xarray.xc9_8.q) v(xcore.xarray.xc9_9.q) v(xcore.xarray.xc9_10.q) v(xcore.xarray.xc9_11.q) v(xcore.xarray.xc9_12.q) v(xcore.xarray.xc9_13.q) v(xcore.xarray.xc9_14.q) v(xcore.xarray.xc9_15.q)
++ v(xcore.xarray.xc10_0.q) v(xcore.xarray.xc10_1.q) v(xcore.xarray.xc10_2.q) v(xcore.xarray.xc10_3.q) v(xcore.xarray.xc10_4.q) v(xcore.xarray.xc10_5.q) v(xcore.xarray.xc10_6.q) v(xcore.xarray.xc10_7.q) v(xcore.xarray.xc10_8.q) v(xcore.xarray.xc10_9.q) v(xcore.xarray.xc10_10.q) v(xcore.xarray.xc10_11.q) v(xcore.xarray.xc10_12.q) v(xcore.xarray.xc10_13.q) v(xcore.xarray.xc10_14.q) v(xcore.xarray.xc10_15.q)
++ v(xcore.xarray.xc11_0.q) v(xcore.xarray.xc11_1.q) v(xcore.xarray.xc11_2.q) v(xcore.xarray.xc11_3.q) v(xcore.xarray.xc11_4.q) v(xcore.xarray.xc11_5.q) v(xcore.xarray.xc11_6.q) v(xcore.xarray.xc11_7.q) v(xcore.xarray.xc11_8.q) v(xcore.xarray.xc11_9.q) v(xcore.xarray.xc11_10.q) v(xcore.xarray.xc11_11.q) v(xcore.xarray.xc11_12.q) v(xcore.xarray.xc11_13.q) v(xcore.xarray.xc11_14.q) v(xcore.xarray.xc11_15.q)
++ v(xcore.xarray.xc12_0.q) v(xcore.xarray.xc12_1.q) v(xcore.xarray.xc12_2.q) v(xcore.xarray.xc12_3.q) v(xcore.xarray.xc12_4.q) v(xcore.xarray.xc12_5.q) v(xcore.xarray.xc12_6.q) v(xcore.xarray.xc12_7.q) v(xcore.xarray.xc12_8.q) v(xcore.xarray.xc12_9.q) v(xcore.xarray.xc12_10.q) v(xcore.xarray.xc12_11.q) v(xcore.xarray.xc12_12.q) v(xcore.xarray.xc12_13.q) v(xcore.xarray.xc12_14.q) v(xcore.xarray.xc12_15.q)
++ v(xcore.xarray.xc13_0.q) v(xcore.xarray.xc13_1.q) v(xcore.xarray.xc13_2.q) v(xcore.xarray.xc13_3.q) v(xcore.xarray.xc13_4.q) v(xcore.xarray.xc13_5.q) v(xcore.xarray.xc13_6.q) v(xcore.xarray.xc13_7.q) v(xcore.xarray.xc13_8.q) v(xcore.xarray.xc13_9.q) v(xcore.xarray.xc13_10.q) v(xcore.xarray.xc13_11.q) v(xcore.xarray.xc13_12.q) v(xcore.xarray.xc13_13.q) v(xcore.xarray.xc13_14.q) v(xcore.xarray.xc13_15.q)
++ v(xcore.xarray.xc14_0.q) v(xcore.xarray.xc14_1.q) v(xcore.xarray.xc14_2.q) v(xcore.xarray.xc14_3.q) v(xcore.xarray.xc14_4.q) v(xcore.xarray.xc14_5.q) v(xcore.xarray.xc14_6.q) v(xcore.xarray.xc14_7.q) v(xcore.xarray.xc14_8.q) v(xcore.xarray.xc14_9.q) v(xcore.xarray.xc14_10.q) v(xcore.xarray.xc14_11.q) v(xcore.xarray.xc14_12.q) v(xcore.xarray.xc14_13.q) v(xcore.xarray.xc14_14.q) v(xcore.xarray.xc14_15.q)
++ v(xcore.xarray.xc15_0.q) v(xcore.xarray.xc15_1.q) v(xcore.xarray.xc15_2.q) v(xcore.xarray.xc15_3.q) v(xcore.xarray.xc15_4.q) v(xcore.xarray.xc15_5.q) v(xcore.xarray.xc15_6.q) v(xcore.xarray.xc15_7.q) v(xcore.xarray.xc15_8.q) v(xcore.xarray.xc15_9.q) v(xcore.xarray.xc15_10.q) v(xcore.xarray.xc15_11.q) v(xcore.xarray.xc15_12.q) v(xcore.xarray.xc15_13.q) v(xcore.xarray.xc15_14.q) v(xcore.xarray.xc15_15.q)
+
+* entry: word 5 is read at 10 ns and PD rises at 12 ns; CLAMP follows the
+* rise at 20 ns and HDR_OFF comes 0.7 ns later, while a write of 0x0f0f to
+* word 10 is presented at 20 ns and 30 ns and must not happen
+tran 50p 32n 0 100p
+let vth = v(vref)[0] / 2
+let last = length(time) - 1
+let flips = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let cell = v(xcore.xarray.xc{$r}_{$c}.q)
+    let flips = flips + abs((cell[0] gt vth) - (cell[last] gt vth))
+  end
+end
+let q_wrong = 0
+let read_window = (time ge 19.5n) * (time le 19.9n)
+let held_window = (time ge 31.5n) * (time le 32n)
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
+  let wrong = abs((v(q$b) gt vth) - bit)
+  let q_wrong = q_wrong + vecmax(wrong * read_window) + vecmax(wrong * held_window)
+end
+let clamped = (time ge 15n)
+let wl_peak = vecmax(v(xcore.wl10) * clamped)
+let entry_flips = flips
+let entry_q_wrong = q_wrong
+let entry_wl_peak_mv = wl_peak * 1000
+let entry_ok = (flips eq 0) * (q_wrong eq 0) * (wl_peak lt vth / 2)
+print entry_ok entry_flips entry_q_wrong entry_wl_peak_mv
+
+* wake: from the collapsed state, PD released at the clock fall + 0.2 ns,
+* HDR_OFF falls with it and CLAMP 0.5 ns later; word 9 is read at 20 ns, and Q
+* must keep the earlier word until the clock fall at 25 ns
+alterparam collapsed=1
+alterparam t_pd=15.2n
+alterparam pd_first=1
+alterparam pd_second=0
+alterparam t_hdr=15.2n
+alterparam t_clamp=15.7n
+alterparam hdr_first=1
+alterparam hdr_second=0
+alterparam clamp_first=1
+alterparam clamp_second=0
+alterparam a0_first=1
+alterparam a1_first=0
+alterparam a2_first=0
+alterparam a3_first=1
+alterparam a0_second=1
+alterparam a1_second=0
+alterparam a2_second=0
+alterparam a3_second=1
+alterparam we_first=0
+alterparam we_second=0
+reset
+tran 50p 30n 0 100p
+let vth = v(vref)[0] / 2
+let last = length(time) - 1
+let flips = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let cell = v(xcore.xarray.xc{$r}_{$c}.q)
+    let flips = flips + abs((cell[0] gt vth) - (cell[last] gt vth))
+  end
+end
+let q_wrong = 0
+let q_lost = 0
+let read_window = (time ge 29.5n) * (time le 30n)
+let kept_window = (time ge 1n) * (time le 25n)
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit = floor(50115 / 2^$b) - 2 * floor(50115 / 2^($b + 1))
+  let wrong = abs((v(q$b) gt vth) - bit)
+  let q_wrong = q_wrong + vecmax(wrong * read_window)
+  let old_bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
+  let q_lost = q_lost + vecmax(abs((v(q$b) gt vth) - old_bit) * kept_window)
+end
+meas tran vddp_wake find v(xcore.vddp) at=20n
+meas tran bl_wake find v(xcore.bl0) at=20n
+meas tran sa_in_wake find v(xcore.xcol0.xsense.inp) at=20n
+meas tran sa_inb_wake find v(xcore.xcol0.xsense.inn) at=20n
+let wake_flips = flips
+let wake_q_wrong = q_wrong
+let vddp_wake_mv = vddp_wake * 1000
+let bl_wake_mv = bl_wake * 1000
+let sa_in_wake_mv = sa_in_wake * 1000
+let sa_inb_wake_mv = sa_inb_wake * 1000
+let wake_ok = (flips eq 0) * (q_wrong eq 0)
+let q_held = q_lost eq 0
+print wake_ok q_held wake_flips wake_q_wrong vddp_wake_mv bl_wake_mv sa_in_wake_mv sa_inb_wake_mv
+
+* power-down current: collapsed and settled, clock stopped, eleven input pins high
+alterparam clock_on=0
+alterparam pd_first=1
+alterparam pd_second=1
+alterparam hdr_first=1
+alterparam clamp_first=1
+alterparam t_hdr=2u
+alterparam t_clamp=2u
+alterparam hdr_second=1
+alterparam clamp_second=1
+alterparam a0_first=0
+alterparam a1_first=1
+alterparam a2_first=0
+alterparam a3_first=1
+alterparam a0_second=0
+alterparam a1_second=1
+alterparam a2_second=0
+alterparam a3_second=1
+alterparam we_first=1
+alterparam we_second=1
+reset
+tran 1n 1u 0 5n
+let vth = v(vref)[0] / 2
+let last = length(time) - 1
+let flips = 0
+foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+    let cell = v(xcore.xarray.xc{$r}_{$c}.q)
+    let flips = flips + abs((cell[0] gt vth) - (cell[last] gt vth))
+  end
+end
+meas tran i_settled avg i(vvdd) from=0.5u to=1u
+meas tran vddp_settled find v(xcore.vddp) at=1u
+let i_pd_ua = -i_settled * 1e6
+let vddp_pd_mv = vddp_settled * 1000
+let retained = flips eq 0
+print i_pd_ua vddp_pd_mv retained
+.endc

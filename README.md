@@ -171,8 +171,8 @@ a target of 25 min.
 |---|---|
 | `xschem/` | leaf cells, xschem schematics |
 | `netlist/` | levels above the leaves in SPICE; `ps_array.sp` and `ps_array_preload.inc` are typed out by `ps_array.tcl`, the rest is hand-written |
-| `benches/` | ngspice testbenches |
+| `benches/` | ngspice testbenches; the checks and figures of the macro, decode and sleep testbenches are in their `.inc` files |
 | `tools/` | the N-curve extractor |
-| `tests/` | tcltest of the extractor, inputs in `tests/cases/` |
+| `tests/` | tcltest of the N-curve extractor and of the testbench checks, which are fed synthetic waveforms of known answer in plain ngspice; inputs in `tests/cases/` |
 | `signoff/` | sign-off configuration, the locked limits, the list of open items |
 | `doc/` | design review table, design-failure notes |
