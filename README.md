@@ -149,21 +149,22 @@ fall + 0.2 ns.
 
 Run times from the same sign-off run, read from the creation and last
 write of each run's log, with eight single-threaded runs sharing eight
-cores:
+cores. They agree with the CPU time that `time` gave for single runs at tt
+while designing (4.4 min a macro run, 5.5 min a sleep run).
 
 | testbench | runs | time of one run | target |
 |---|---|---|---|
-| macro | 8 | 4.2 to 5.0 min | 6 min |
-| sleep | 5 | 5.8 to 5.9 min | 6 min |
-| decode | 1 | 10.2 min | none |
-| offset | 150 | 13 to 21 s, median 15 s | 20 s |
+| macro | 8 | 4.1 to 4.8 min | 6 min |
+| sleep | 5 | 5.3 to 5.5 min | 6 min |
+| decode | 1 | 8.6 min | none |
+| offset | 150 | 13 to 20 s, median 16 s | 20 s |
 | ncurve | 150 | under 1 s | 5 s |
 
-The slowest offset samples miss the 20 s target by about 1 s. Each sample
-makes 36 decisions (9 search steps of four) with a 20 ps time step, which two
-samples at ff and fs needed to converge. The sleep runs are within 0.2 min
-of their target. The whole of `.ci/run` took 19 min 41 s on 8 cores, against
-a target of 25 min.
+The slowest offset samples reach the 20 s target, and in an earlier run of
+the same netlists they missed it by about 1 s. Each sample makes 36
+decisions (9 search steps of four) with a 20 ps time step, which two samples
+at ff and fs needed to converge. The whole of `.ci/run` took 18 min 19 s on
+8 cores, against a target of 25 min.
 
 ## Files
 
