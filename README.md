@@ -171,7 +171,7 @@ at ff and fs needed to converge. The whole of `.ci/run` took 18 min 19 s on
 | folder | contents |
 |---|---|
 | `xschem/` | leaf cells, xschem schematics |
-| `netlist/` | levels above the leaves in SPICE; `ps_array.sp` and `ps_array_preload.inc` are typed out by `ps_array.tcl`, the rest is hand-written |
+| `netlist/` | levels above the leaves in SPICE; `ps_array.sp` and `ps_array_preload.inc` are typed out by `ps_array.tcl`, the other levels are edited directly |
 | `benches/` | ngspice testbenches; the checks and figures of the macro, decode and sleep testbenches are in their `.inc` files |
 | `tools/` | the N-curve extractor |
 | `tests/` | tcltest of the N-curve extractor and of the testbench checks, which are fed synthetic waveforms of known answer in plain ngspice; inputs in `tests/cases/` |
