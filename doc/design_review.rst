@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan of the macro was reviewed against the specification before design
-work, by working concrete cases through it. Each finding below was checked
+work, by working concrete cases through it. The figures in the failing cases
+are estimates made while reading the plan, not simulation results. Each finding below was checked
 against the plan, the plan was changed where the case held, and no limit was
 eased. The last column names the bench or row that covers the case, or says
 plainly that it is not covered yet. Every covering row runs at its corners on

@@ -3,15 +3,12 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set measure [file join [file dirname $here] benches decode_measure.inc]
+source [file join $here deck.tcl]
 
 # The measurement of the decode bench is fed synthetic outputs: cycle k + 1
 # shows word k, valid at R + 6.0 ns, unless a case puts another word there.
 
 set vdd 1.2
-
-proc word {w} {
-    expr {(($w << 12) | ($w << 8) | ($w << 4) | $w) ^ 0x5a5a}
-}
 
 # options: shown {cycle word}, omit node
 proc deck {path args} {
@@ -46,17 +43,11 @@ proc deck {path args} {
 }
 
 proc measure {args} {
-    set path [makeFile {} decode_known.sp]
-    deck $path {*}$args
-    catch {exec ngspice -b $path 2>@1} log
-    removeFile decode_known.sp
-    set errors ""
-    regexp -line {^errors = (\S+)$} $log -> errors
-    return [list $errors $log]
+    run_deck decode_known.sp deck {*}$args
 }
 
 proc errors {args} {
-    expr {int([lindex [measure {*}$args] 0])}
+    expr {int([dict get [measure {*}$args] errors])}
 }
 
 test decode-1.1 {sixteen right words give no error} -body {
@@ -73,7 +64,7 @@ test decode-1.3 {word 15 read at address 14 counts the bits that differ} -body {
 
 # signoff voids a run whose log has an error line
 test decode-2.1 {a missing output node gives an error line} -body {
-    regexp -line {^Error} [lindex [measure omit q11] 1]
+    regexp -line {^Error} [dict get [measure omit q11] log]
 } -result 1
 
 cleanupTests

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set measure [file join [file dirname $here] benches macro_measure.inc]
+source [file join $here deck.tcl]
 
 # The measurement of the macro bench is fed synthetic waveforms on the nodes it
 # reads: words of the nine cycles on q0..q15, SAE, the bitlines, WL0, VDDP, and
@@ -117,23 +118,8 @@ proc deck {path args} {
     close $channel
 }
 
-# figures printed by ngspice, as a dict; the whole log under the key log
 proc measure {args} {
-    set path [makeFile {} macro_known.sp]
-    deck $path {*}$args
-    catch {exec ngspice -b $path 2>@1} log
-    removeFile macro_known.sp
-    set figures [dict create log $log]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) = (\S+)$} [string trim $line] -> name value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
-}
-
-proc near {value target tolerance} {
-    expr {abs($value - $target) <= $tolerance}
+    run_deck macro_known.sp deck {*}$args
 }
 
 test macro-1.1 {right words give no error} -body {

@@ -3,6 +3,7 @@ namespace import ::tcltest::*
 
 set here [file dirname [file normalize [info script]]]
 set runs [file join [file dirname $here] benches sleep_runs.inc]
+source [file join $here deck.tcl]
 
 # The three runs and checks of the sleep bench are fed synthetic nodes. The
 # parameters that the runs change by alterparam select, in each source, what
@@ -12,10 +13,6 @@ set runs [file join [file dirname $here] benches sleep_runs.inc]
 set vdd 1.2
 set held 0x0f0f
 set woken 0xc3c3
-
-proc word {w} {
-    expr {(($w << 12) | ($w << 8) | ($w << 4) | $w) ^ 0x5a5a}
-}
 
 # options: flip {entry wake leak} (one cell changes in that run), lost ns (Q
 # takes the woken word at this time in the wake run), woken word, glitch volts
@@ -78,19 +75,8 @@ proc deck {path args} {
     close $channel
 }
 
-# figures printed by ngspice, as a dict; the whole log under the key log
 proc measure {args} {
-    set path [makeFile {} sleep_known.sp]
-    deck $path {*}$args
-    catch {exec ngspice -b $path 2>@1} log
-    removeFile sleep_known.sp
-    set figures [dict create log $log]
-    foreach line [split $log \n] {
-        if {[regexp {^(\w+) += +(\S+)} [string trim $line] -> name value] && [string is double -strict $value]} {
-            dict set figures $name $value
-        }
-    }
-    return $figures
+    run_deck sleep_known.sp deck {*}$args
 }
 
 proc pick {figures args} {
