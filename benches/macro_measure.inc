@@ -38,11 +38,27 @@ end
 
 meas tran i_reads avg i(vvdd) from=30n to=70n
 meas tran vddp_low min v(xcore.vddp) from=10n to=100n
-meas tran t_wl0 when v(xcore.wl0)=$&vth rise=2
+
+* bitline slope of the read at 30 ns, interpolated between samples; a
+* wordline that never rises takes the last sample, so that the errors
+* above are still printed
+let sample = vector(length(time))
+let last = length(time) - 1
+let up = (v(xcore.wl0) gt vth) * (time ge 20n)
+let i1 = vecmin(up * sample + (1 - up) * last)
+let i0 = i1 - 1
+let step_up = v(xcore.wl0)[i1] - v(xcore.wl0)[i0]
+let t_wl0 = time[i0] + (vth - v(xcore.wl0)[i0]) * (time[i1] - time[i0]) / (step_up + (step_up eq 0))
 let t_before = t_wl0 + 0.45n
+let after = time ge t_before
+let i1 = vecmin(after * sample + (1 - after) * last)
+let i0 = i1 - 1
+let blb_before = v(xcore.blb0)[i0] + (t_before - time[i0]) * (v(xcore.blb0)[i1] - v(xcore.blb0)[i0]) / (time[i1] - time[i0])
 let t_after = t_wl0 + 0.55n
-meas tran blb_before find v(xcore.blb0) at=$&t_before
-meas tran blb_after find v(xcore.blb0) at=$&t_after
+let after = time ge t_after
+let i1 = vecmin(after * sample + (1 - after) * last)
+let i0 = i1 - 1
+let blb_after = v(xcore.blb0)[i0] + (t_after - time[i0]) * (v(xcore.blb0)[i1] - v(xcore.blb0)[i0]) / (time[i1] - time[i0])
 
 let split_mv = split * 1000
 let t_access_ns = access * 1e9

@@ -27,11 +27,11 @@ proc pwl {points} {
     return "pwl($text)"
 }
 
-# options: valid {cycle bit time}, split {cycle bit mV}, wrong {cycle bit},
+# options: valid {cycle bit time}, split {cycle bit mV}, wrong {cycle bit}, wordline on or off,
 # omit {node}, sae_delay ns, vref volts
 proc deck {path args} {
     global vdd words reads measure
-    set options [dict merge {valid {} split {} wrong {} omit {} sae_delay 5.4 vref 1.2} $args]
+    set options [dict merge {valid {} split {} wrong {} omit {} sae_delay 5.4 vref 1.2 wordline on} $args]
     set lines [list "known-answer deck of the macro measurement"]
     lappend lines "vvdd vdd 0 $vdd" "rload vdd 0 6k"
     lappend lines "vref vref 0 [dict get $options vref]" "rref vref 0 1meg"
@@ -103,6 +103,7 @@ proc deck {path args} {
     # word 0 is accessed in cycles 1, 3, 5, 7, 8 and 9
     set points [list 0 0]
     foreach k {0 2 4 6 7 8} {
+        if {[dict get $options wordline] eq "off"} { break }
         set rise [expr {10.0 * ($k + 1)}]
         lappend points [expr {$rise + 0.25}] 0 [expr {$rise + 0.35}] $vdd \
             [expr {$rise + 4.95}] $vdd [expr {$rise + 5.05}] 0
@@ -166,6 +167,11 @@ test macro-3.1 {supply power, bitline slope and lowest vddp} -body {
         [near [dict get $figures bl_slope_mv_ns] -1000 20] \
         [near [dict get $figures vddp_min_mv] 1100 2]
 } -result {1 1 1}
+
+test macro-3.2 {a wordline that never rises still prints the errors} -body {
+    set figures [measure wrong {{2 0} 1} wordline off]
+    list [expr {int([dict get $figures errors])}] [regexp -line {^Error} [dict get $figures log]]
+} -result {1 0}
 
 # signoff voids a run whose log has an error line
 test macro-4.1 {missing sense-enable node gives an error line} -body {

@@ -1,0 +1,35 @@
+periphsense bitcell write margin: BL ramped down against BLB at vdd
+
+* the wordline driver runs on vddp, which dips while the header supplies
+* precharge; the whole sign-off run showed 58 mV at ff 1.32 V on the
+* schematic, so 70 mV is taken to leave room for the extracted macro
+.param dip=0.07
+
+vsupply vdd_in 0 {vdd}
+rsupply vdd_in vdd 1
+
+vwordline wl_in 0 {vdd - dip}
+rwordline wl_in wl 1k
+
+* bitlines are fed like a supply, as a write driver holds them
+vbitline bl_in 0 pwl(0 {vdd} 1n {vdd} 101n 0)
+rbitline bl_in bl 1
+vbitlineb blb_in 0 {vdd}
+rbitlineb blb_in blb 1
+
+xcell bl blb wl vdd 0 ps_bitcell
+
+.ic v(xcell.q)={vdd} v(xcell.qb)=0
+
+.control
+save v(bl) v(xcell.q) v(xcell.qb)
+tran 50p 102n 0 50p
+
+* no value is set before the measure, so a cell that never flips leaves
+* flip_bl undefined and the margin line stops the run with an error
+meas tran flip_bl find v(bl) when v(xcell.q)=v(xcell.qb) cross=1
+let margin_mv = 1000 * flip_bl
+print margin_mv
+.endc
+
+.end

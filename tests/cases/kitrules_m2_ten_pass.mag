@@ -1,0 +1,11 @@
+magic
+tech ihp-sg13g2
+timestamp 0
+<< ptapc >>
+rect 0 -1000 100 -900
+<< ndiff >>
+rect 200 -1000 400 -900
+<< metal2 >>
+rect 1000 0 2200 1500
+rect 2265 100 2285 1300
+<< end >>
