@@ -4,6 +4,14 @@ periphsense macro bench: checkerboard and inverse written and read back through 
 .include ../netlist/ps_rowdec.sp
 .include ../netlist/ps_colslice.sp
 .include ../netlist/ps_core.sp
+* Known stored words at the start. Without them the operating point has to
+* settle 256 cells and the latches from nothing, and at tt 1.08 V it did not
+* converge (Newton failed and gmin stepping did not end).
+.include ../netlist/ps_array_preload.inc
+* With the stored words held, the operating point at tt 1.2 V 85 C still ran
+* past 20 minutes in gmin stepping. A shunt of 1 TOhm on every node, as in
+* the sleep bench, and going straight to gmin stepping found it in 80 s.
+.option rshunt=1e12 noopiter
 
 * supplies
 vvdd vdd_source 0 {vdd}

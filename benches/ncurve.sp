@@ -1,9 +1,10 @@
 periphsense bitcell read and write n-curves
 
 * header dip below vdd on the wordline for the write sweep: the lowest vddp of
-* the macro bench is 58 mV below vdd (ff, schematic, whole sign-off run), so
-* 60 mV is taken
-.param dip=0.06
+* the macro bench with the extracted slice is 65.8 mV below vdd (ff 1.32 V,
+* signoff sim of the macro bench at its corners), so 80 mV is taken, the same
+* as in the write-margin bench
+.param dip=0.08
 .param wlsel=0
 
 vsupply vdd_in 0 {vdd}

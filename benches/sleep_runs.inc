@@ -94,8 +94,8 @@ foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
 end
 meas tran vddp_wake find v(xcore.vddp) at=20n
 meas tran bl_wake find v(xcore.bl0) at=20n
-meas tran sa_in_wake find v(xcore.xcol0.xsense.inp) at=20n
-meas tran sa_inb_wake find v(xcore.xcol0.xsense.inn) at=20n
+meas tran sa_in_wake find v(xcore.xcol0.xsense_inp) at=20n
+meas tran sa_inb_wake find v(xcore.xcol0.xsense_inn) at=20n
 let wake_flips = flips
 let wake_q_wrong = q_wrong
 let vddp_wake_mv = vddp_wake * 1000

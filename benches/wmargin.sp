@@ -1,9 +1,9 @@
 periphsense bitcell write margin: BL ramped down against BLB at vdd
 
 * the wordline driver runs on vddp, which dips while the header supplies
-* precharge; the whole sign-off run showed 58 mV at ff 1.32 V on the
-* schematic, so 70 mV is taken to leave room for the extracted macro
-.param dip=0.07
+* precharge; the macro bench with the extracted slice showed 65.8 mV at ff
+* 1.32 V (signoff sim of the macro bench at its corners), so 80 mV is taken
+.param dip=0.08
 
 vsupply vdd_in 0 {vdd}
 rsupply vdd_in vdd 1

@@ -92,3 +92,93 @@ bench, schematic), above the plan's 4.5 mV. A 10 mV step in series with each
 gate showed that 0.6 of the latch NMOS mismatch reaches the input. The latch
 NMOS is now 3.0/0.4 um in two fingers and the latch PMOS 1.5/0.3 um, and the
 offset sigma is 4.60 mV at tt over 30 samples (same bench).
+
+Systematic offset of the first drawn slice
+------------------------------------------
+
+The first drawn column slice gave +6.25 mV of offset with no mismatch at tt
+(offset bench on the extracted slice), against the +-1.5 mV of the own row
+offset_nominal. The input pair was common-centroid, but the two sides of the
+amplifier were not wired alike, and in a StrongARM unequal capacitance on the
+drains or the inputs is an offset that every sample shares. Each crossing of
+the two sides (the latch crossing, the crossing of the pair's drains and the
+input tracks above the quad) now runs on two levels that swap at the centre
+line, so both sides see the same neighbours; a VDD line screens the fire
+line from the latch crossing and a VSS line screens the input tracks. The
+swap leaves inp a little more capacitance on metal3; a 0.25 um stub of the
+inn line below its gate contact makes up for it (without it the extracted
+slice showed about -1.6 mV). The figures at every corner are in the results
+table of the README.
+
+A measure error voided a planted-fault run
+------------------------------------------
+
+The first run of the planted fault that keeps every wordline low ended with
+an ngspice error in the macro bench's slope measure, which looks for the
+wordline's rise; a run that ends in an error is no catch, so the fault
+counted as missed although every read was wrong. The slope is now taken by
+vector interpolation, and a wordline that never rises takes the last sample,
+so the wrong bits are still printed (test macro-3.2 of the bench checks).
+
+Operating point of the macro bench
+----------------------------------
+
+The macro bench had no stored words at the start. At tt 1.08 V its operating
+point did not converge: Newton failed and gmin stepping did not end (an
+op-only copy of the bench, schematic cells and extracted slice). With the 16
+stored words of ps_array_preload.inc held by .ic it converged at once. With
+the 0.32 um pass gate, the run at tt 1.2 V 85 C then ran past its 20 minutes
+(signoff sim of the macro bench at tt), and a copy that stops after the
+initial transient solution was still in gmin stepping after 5 minutes. A
+shunt of 1 TOhm on every node, as in the sleep bench, with .option noopiter,
+found that solution in 80 s; the shunt alone took 2 min 42 s, and .nodeset in
+place of .ic converged but lost the stored words.
+
+Write margin at sf
+------------------
+
+The own row write_margin (mean - 3 sigma of the bitline write margin over 30
+mismatch samples, wordline 70 mV below vdd) read 13.4 mV at sf with the 0.20
+um pass gate, against at least 50 mV (signoff sim of the wmargin bench, all
+five corners, schematic). The strong pull-up (0.30 um, sized for the
+write-trip current) wins against a weak pass gate at slow NMOS and fast PMOS.
+A pass gate of 0.26 um gave 50.2 mV at sf, on the limit; 0.32 um gives
+89.3 mV at sf, and the cell rows stay met: read SVNM 318.6 mV at fs (from
+333.1 mV at 0.26 um) and write-trip current -11.5 uA at ss (same run,
+30 samples a corner).
+
+SAE to Q on the extracted slice
+-------------------------------
+
+With the drawn slice in the macro, SAE to Q read 0.859 ns at tt (signoff sim
+of the macro bench at tt, extracted slice), against the 0.8 ns of the stretch
+row sae_to_output; the schematic had read 0.769 ns. Waveforms of the read of
+word 0 at 30 ns split it into 415 ps from SAE to the StrongARM output
+crossing vdd/2, 290 ps through the buffers, the SR latch and the output
+inverter of the slice, and 170 ps through the Q hold latch into 10 fF. The
+slowest bit is the one whose Q falls: both the SR latch and the hold latch
+raise their inner node through a series PMOS pair. Three attempts, each
+timed by .meas on the saved waveforms of a copy of the macro bench at tt
+(reads at 30, 40 and 50 ns, bits 0 and 15, crossings interpolated, so a
+little above the bench's own figure):
+
+1. SAE driver 4.0/2.0 um with 1.2 um NAND gates before it, Q hold latch input
+   1.2/0.8 um and output 2.0/1.0 um: 0.805 ns. The driver alone gave
+   0.823 ns and the hold latch alone 0.851 ns.
+2. Attempt 1 with the slice's NOR pull-ups widened from 0.8 to 1.2 um,
+   tried by editing the extracted netlist: 0.788 ns. Seventeen picoseconds
+   did not pay for redrawing the slice, so it was not drawn.
+3. SAE driver 6.0/3.0 um with 1.8 um NAND gates, Q hold latch input
+   1.8/0.8 um and output 2.0/1.0 um: 0.767 ns. Kept; the bench's own figure
+   is 0.759 ns at tt (signoff sim of the macro bench at all its corners),
+   with read power 353.5 uW at tt against 333.8 uW before.
+
+Planted precharge fault not caught
+----------------------------------
+
+The first circuit fault planted for function_typical fed the precharge gate
+of ps_phase CLK where it needs CLK_N. The macro run at tt read every word
+right (0 wrong bits; read power 418 uW against 354 uW, bitline slope
+-13 mV/ns against -706 mV/ns at tt 1.08 V), so function_typical does not see
+it. It stays planted, as a listed miss in signoff/pending, beside the fault
+that the row does catch (the wordline enable taking CLAMP for CLAMP_N).

@@ -6,8 +6,10 @@ work, by working concrete cases through it. The figures in the failing cases
 are estimates made while reading the plan, not simulation results. Each finding below was checked
 against the plan, the plan was changed where the case held, and no limit was
 eased. The last column names the bench or row that covers the case, or says
-plainly that it is not covered yet. Every covering row runs at its corners on
-the schematic in the whole sign-off run; no block is drawn yet.
+plainly that it is not covered yet. Every covering row runs at its corners in
+the whole sign-off run. The column slice (precharge, write driver, sense
+amplifier) is drawn, and every bench of the macro simulates its extracted
+netlist; the other blocks are simulated from their schematics.
 
 Review of the plan
 ------------------
@@ -216,3 +218,71 @@ that is not built yet.
        same CLK-low and t_wake condition; reset is to be tested with PD low
        and high.
      - Not built yet: ps_pmseq does not exist; the rule is in its open item.
+
+Review of the first landing
+---------------------------
+
+A review of the first landing and of the remaining plan found these cases
+among others; the ones below belong to the drawn slice, the cell and the
+corners. Figures named "signoff sim" come from that command run on one bench
+at its corners on this revision; the bench simulates the extracted slice
+wherever the slice is in it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W1
+     - The pull-up, raised to 0.30 um for the write-trip current, makes a
+       real write harder, and no row sees a bitline write. With the 0.20 um
+       pass gate the bitline write margin (mean - 3 sigma of 30 samples,
+       wordline 70 mV below vdd) was 13.4 mV at sf.
+     - serious
+     - Own row write_margin, at least 50 mV at every corner with the
+       wordline at the lowest VDDP. The pass gate is now 0.32 um: 78.4 mV
+       at sf with the wordline 80 mV below vdd (signoff sim of the wmargin
+       bench, schematic cell). Read SVNM is 318.6 mV at fs and the
+       write-trip current -12.1 uA at ss in the same kind of run.
+     - write_margin at five corners; read_svnm and write_trip_current.
+   * - W2
+     - 30 samples read the offset sigma low; with 100 samples ff could sit
+       near the 6 mV stretch limit.
+     - serious
+     - The 100-sample figures at tt and ff are recorded once outside CI in
+       the README (signoff sim of the offset bench with --samples 100),
+       on the extracted slice.
+     - README, offset section.
+   * - W3
+     - SAE to Q had 4 % margin on the schematic (0.769 ns against 0.8 ns),
+       and the drawn slice adds wiring.
+     - serious
+     - The extracted macro read 0.859 ns at tt. Three attempts are recorded
+       in the design-failure notes; the SAE driver of ps_phase is now
+       6.0/3.0 um with a 1.8 um NAND before it, and the Q hold latch has a
+       1.8/0.8 um clocked input and a 2.0/1.0 um output: 0.759 ns at tt
+       (signoff sim of the macro bench, extracted slice).
+     - sae_to_output, extracted slice.
+   * - T5
+     - An input pair that is common-centroid but wired unequally has an
+       offset that every sample shares, which no sigma row and no LVS sees.
+     - serious
+     - Own row offset_nominal: the offset bench with no mismatch within
+       +-1.5 mV at every corner on the extracted slice. The first drawn
+       slice read +6.25 mV; the crossings now swap levels at the centre
+       line (design-failure notes). The planted layout fault draws the inp
+       drop 1 um long and must fail this row.
+     - offset_nominal at five corners; the planted fault inp_stub.
+   * - m12
+     - The write_margin and write N-curve benches put a typed dip on the
+       wordline, which must be at least the lowest VDDP of the macro.
+     - minor
+     - The macro bench with the extracted slice shows its deepest dip at
+       ff 1.32 V, 65.8 mV (signoff sim of the macro bench); both benches
+       now take 80 mV. The crossings table gives the dip at the crossings.
+     - ncurve and wmargin benches; vddp_min_mv of the macro bench.
+

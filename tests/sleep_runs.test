@@ -63,7 +63,7 @@ proc deck {path args} {
     foreach node {xcore.wl5 xcore.wl9 xcore.sae} {
         lappend lines "v$node $node 0 0"
     }
-    foreach {node volts} {xcore.vddp 1.15 xcore.bl0 1.14 xcore.blb0 1.14 xcore.xcol0.xsense.inp 1.13 xcore.xcol0.xsense.inn 1.12} {
+    foreach {node volts} {xcore.vddp 1.15 xcore.bl0 1.14 xcore.blb0 1.14 xcore.xcol0.xsense_inp 1.13 xcore.xcol0.xsense_inn 1.12} {
         if {$node ne [dict get $options omit]} {
             lappend lines "v$node $node 0 $volts"
         }
@@ -131,7 +131,7 @@ test sleep-3.3 {wake-edge voltages in mV} -body {
 
 # signoff voids a run whose log has an error line
 test sleep-4.1 {a missing amplifier input gives an error line} -body {
-    regexp -line {^Error|failed!} [dict get [measure omit xcore.xcol0.xsense.inp] log]
+    regexp -line {^Error|failed!} [dict get [measure omit xcore.xcol0.xsense_inp] log]
 } -result 1
 
 test sleep-4.2 {a missing output node gives an error line} -body {

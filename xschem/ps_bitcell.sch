@@ -4,9 +4,9 @@ K {}
 V {}
 S {}
 E {}
-T {pull-down 0.70/0.13: cell ratio 3.5, read svnm at fs} 100 -160 0 0 0.25 0.25 {}
-T {pass gate 0.20/0.13: write margin at sf} 100 -130 0 0 0.25 0.25 {}
-T {pull-up 0.30/0.13: pull-up ratio 1.5, wti at fs} 100 -100 0 0 0.25 0.25 {}
+T {pull-down 0.70/0.13: cell ratio 2.2 to the pass gate, read svnm at fs} 100 -160 0 0 0.25 0.25 {}
+T {pass gate 0.32/0.13: write margin at sf with mismatch (0.20 gave 13 mV, 0.26 gave 50 mV)} 100 -130 0 0 0.25 0.25 {}
+T {pull-up 0.30/0.13: wti at fs, pull-up to pass gate 0.94 for the write} 100 -100 0 0 0.25 0.25 {}
 C {iopin.sym} 0 0 0 0 {name=p1 lab=BL}
 C {iopin.sym} 0 40 0 0 {name=p2 lab=BLB}
 C {ipin.sym} 0 80 0 0 {name=p3 lab=WL}
@@ -32,12 +32,12 @@ C {lab_pin.sym} 380 120 0 0 {name=l13 lab=Q}
 C {lab_pin.sym} 420 90 0 0 {name=l14 lab=QB}
 C {lab_pin.sym} 420 150 0 0 {name=l15 lab=VSS}
 C {lab_pin.sym} 420 120 0 0 {name=l16 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MPG1 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 600 120 0 0 {name=MPG1 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 580 120 0 0 {name=l17 lab=WL}
 C {lab_pin.sym} 620 90 0 0 {name=l18 lab=BL}
 C {lab_pin.sym} 620 150 0 0 {name=l19 lab=Q}
 C {lab_pin.sym} 620 120 0 0 {name=l20 lab=VSS}
-C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=MPG2 l=0.13u w=0.20u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+C {sg13g2_pr/sg13_lv_nmos.sym} 800 120 0 0 {name=MPG2 l=0.13u w=0.32u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 780 120 0 0 {name=l21 lab=WL}
 C {lab_pin.sym} 820 90 0 0 {name=l22 lab=BLB}
 C {lab_pin.sym} 820 150 0 0 {name=l23 lab=QB}

@@ -195,38 +195,38 @@ C {lab_pin.sym} 880 1400 0 0 {name=l117 lab=d6}
 C {lab_pin.sym} 920 1370 0 0 {name=l118 lab=d7}
 C {lab_pin.sym} 920 1430 0 0 {name=l119 lab=VSS}
 C {lab_pin.sym} 920 1400 0 0 {name=l120 lab=VSS}
-T {0.6/0.13: drives the sae inverter} 1540 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=M31 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.8/0.13: drives the 6.0/3.0 sae inverter} 1540 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1400 0 0 {name=M31 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1400 0 0 {name=l121 lab=d2}
 C {lab_pin.sym} 1620 1370 0 0 {name=l122 lab=VDDP}
 C {lab_pin.sym} 1620 1430 0 0 {name=l123 lab=SAE_N}
 C {lab_pin.sym} 1620 1400 0 0 {name=l124 lab=VDD}
-T {0.6/0.13: drives the sae inverter} 2240 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1400 0 0 {name=M32 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {1.8/0.13: drives the 6.0/3.0 sae inverter} 2240 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 1400 0 0 {name=M32 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 1400 0 0 {name=l125 lab=d7}
 C {lab_pin.sym} 2320 1370 0 0 {name=l126 lab=VDDP}
 C {lab_pin.sym} 2320 1430 0 0 {name=l127 lab=SAE_N}
 C {lab_pin.sym} 2320 1400 0 0 {name=l128 lab=VDD}
-T {0.6/0.13: drives the sae inverter} 140 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=M33 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.8/0.13: drives the 6.0/3.0 sae inverter} 140 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 1600 0 0 {name=M33 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 1600 0 0 {name=l129 lab=d2}
 C {lab_pin.sym} 220 1570 0 0 {name=l130 lab=SAE_N}
 C {lab_pin.sym} 220 1630 0 0 {name=l131 lab=s1}
 C {lab_pin.sym} 220 1600 0 0 {name=l132 lab=VSS}
-T {0.6/0.13: drives the sae inverter} 840 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=M34 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {1.8/0.13: drives the 6.0/3.0 sae inverter} 840 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1600 0 0 {name=M34 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1600 0 0 {name=l133 lab=d7}
 C {lab_pin.sym} 920 1570 0 0 {name=l134 lab=s1}
 C {lab_pin.sym} 920 1630 0 0 {name=l135 lab=VSS}
 C {lab_pin.sym} 920 1600 0 0 {name=l136 lab=VSS}
-T {sae driver 2.0/1.0: 40 fF of sense amplifiers} 1540 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=M35 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {sae driver 6.0/3.0: 40 fF of sense amplifiers, sae to q 46 ps faster than 2.0/1.0} 1540 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 1600 0 0 {name=M35 l=0.13u w=6.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 1600 0 0 {name=l137 lab=SAE_N}
 C {lab_pin.sym} 1620 1570 0 0 {name=l138 lab=VDDP}
 C {lab_pin.sym} 1620 1630 0 0 {name=l139 lab=SAE}
 C {lab_pin.sym} 1620 1600 0 0 {name=l140 lab=VDD}
-T {sae driver 2.0/1.0: 40 fF of sense amplifiers} 2240 1520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1600 0 0 {name=M36 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {sae driver 6.0/3.0: 40 fF of sense amplifiers, sae to q 46 ps faster than 2.0/1.0} 2240 1520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 1600 0 0 {name=M36 l=0.13u w=3.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 1600 0 0 {name=l141 lab=SAE_N}
 C {lab_pin.sym} 2320 1570 0 0 {name=l142 lab=SAE}
 C {lab_pin.sym} 2320 1630 0 0 {name=l143 lab=VSS}

@@ -21,38 +21,38 @@ C {lab_pin.sym} 880 0 0 0 {name=l5 lab=HOLD}
 C {lab_pin.sym} 920 -30 0 0 {name=l6 lab=HOLD_N}
 C {lab_pin.sym} 920 30 0 0 {name=l7 lab=VSS}
 C {lab_pin.sym} 920 0 0 0 {name=l8 lab=VSS}
-T {clocked input 0.6/0.4: d to q in 0.16 ns} 1540 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M3 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clocked input 1.8/0.8: the slow edge of d rises x through this stack} 1540 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 0 0 0 {name=M3 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 0 0 0 {name=l9 lab=D}
 C {lab_pin.sym} 1620 -30 0 0 {name=l10 lab=VDD}
 C {lab_pin.sym} 1620 30 0 0 {name=l11 lab=n1}
 C {lab_pin.sym} 1620 0 0 0 {name=l12 lab=VDD}
-T {clocked input 0.6/0.4: d to q in 0.16 ns} 2240 -80 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M4 l=0.13u w=0.6u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {clocked input 1.8/0.8: the slow edge of d rises x through this stack} 2240 -80 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 2300 0 0 0 {name=M4 l=0.13u w=1.8u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 2280 0 0 0 {name=l13 lab=HOLD}
 C {lab_pin.sym} 2320 -30 0 0 {name=l14 lab=n1}
 C {lab_pin.sym} 2320 30 0 0 {name=l15 lab=X}
 C {lab_pin.sym} 2320 0 0 0 {name=l16 lab=VDD}
-T {clocked input 0.6/0.4: d to q in 0.16 ns} 140 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M5 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked input 1.8/0.8: the slow edge of d rises x through this stack} 140 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 200 0 0 {name=M5 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 200 0 0 {name=l17 lab=HOLD_N}
 C {lab_pin.sym} 220 170 0 0 {name=l18 lab=X}
 C {lab_pin.sym} 220 230 0 0 {name=l19 lab=n2}
 C {lab_pin.sym} 220 200 0 0 {name=l20 lab=VSS}
-T {clocked input 0.6/0.4: d to q in 0.16 ns} 840 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M6 l=0.13u w=0.4u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {clocked input 1.8/0.8: the slow edge of d rises x through this stack} 840 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 200 0 0 {name=M6 l=0.13u w=0.8u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 200 0 0 {name=l21 lab=D}
 C {lab_pin.sym} 920 170 0 0 {name=l22 lab=n2}
 C {lab_pin.sym} 920 230 0 0 {name=l23 lab=VSS}
 C {lab_pin.sym} 920 200 0 0 {name=l24 lab=VSS}
-T {output 1.0/0.5: 10 fF pin load} 1540 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M7 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {output 2.0/1.0: 10 fF pin load and its wire} 1540 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 200 0 0 {name=M7 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 200 0 0 {name=l25 lab=X}
 C {lab_pin.sym} 1620 170 0 0 {name=l26 lab=VDD}
 C {lab_pin.sym} 1620 230 0 0 {name=l27 lab=Q}
 C {lab_pin.sym} 1620 200 0 0 {name=l28 lab=VDD}
-T {output 1.0/0.5: 10 fF pin load} 2240 120 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M8 l=0.13u w=0.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {output 2.0/1.0: 10 fF pin load and its wire} 2240 120 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 2300 200 0 0 {name=M8 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 200 0 0 {name=l29 lab=X}
 C {lab_pin.sym} 2320 170 0 0 {name=l30 lab=Q}
 C {lab_pin.sym} 2320 230 0 0 {name=l31 lab=VSS}
