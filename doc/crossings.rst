@@ -1,0 +1,146 @@
+Crossings
+=========
+
+The five corners of the specification pair process with one supply and one
+temperature each. The crossings below are the cases of the specification's
+ranges that they leave out. Each block's shortest testbench ran once at each
+crossing, with the extracted column slice wherever the slice is in the bench,
+in ``make -j3 crossings`` of this revision (logs in build/crossings/). The runs
+are outside CI.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 12 12 8 8 60
+
+   * - crossing
+     - MOS
+     - vdd
+     - temp
+     - passives (res, cap, hbt)
+   * - ff_low
+     - ff
+     - 1.08 V
+     - 85 C
+     - typical
+   * - ff_cold
+     - ff
+     - 1.32 V
+     - 0 C
+     - typical
+   * - ss_bcs
+     - ss
+     - 1.08 V
+     - 0 C
+     - fast end (bcs), against slow MOS
+   * - ff_wcs
+     - ff
+     - 1.32 V
+     - 85 C
+     - slow end (wcs), against fast MOS
+
+ff_low and ff_cold use the configuration in signoff/ with ``--at vdd`` and
+``--at temp``; ss_bcs and ff_wcs use crossings/passives.toml, which adds the
+two corners of their own.
+
+Figures
+-------
+
+Every row that the benches feed was judged at every crossing, including rows
+whose limit the specification sets at other corners only. The mismatch rows
+take 30 fixed-seed samples.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure (limit)
+     - ff_low
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+   * - wrong bits, macro (0)
+     - 0
+     - 0
+     - 0
+     - 0
+   * - bitline split (at least 120 mV)
+     - 1048.3 mV
+     - 1281.4 mV
+     - 1066.8 mV
+     - 1274.7 mV
+   * - read access (at most 8 ns)
+     - 6.20 ns
+     - 5.80 ns
+     - 6.90 ns
+     - 5.87 ns
+   * - active power (at most 600 uW)
+     - 299.1 uW
+     - 441.7 uW
+     - 277.7 uW
+     - 458.0 uW
+   * - SAE to Q (0.8 ns, judged at tt only)
+     - 0.759 ns
+     - 0.498 ns
+     - 1.243 ns
+     - 0.538 ns
+   * - lowest VDDP (dip below vdd)
+     - 1031.1 mV (49 mV)
+     - 1253.0 mV (67 mV)
+     - 1036.1 mV (44 mV)
+     - 1255.9 mV (64 mV)
+   * - wake read, Q held, entry (1 each)
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+   * - power-down current (at most 2 uA)
+     - 1.047 uA
+     - 0.085 uA
+     - 0.0020 uA (second run)
+     - 1.259 uA
+   * - data retained (1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - offset sigma (at most 10 mV, stretch 6 mV)
+     - 5.36 mV
+     - 5.28 mV
+     - 4.59 mV
+     - 5.81 mV
+   * - offset with no mismatch (within +-1.5 mV)
+     - -0.125 mV
+     - 0 mV
+     - -0.625 mV
+     - +0.125 mV
+   * - read SVNM, mean - 3 sigma (at least 100 mV)
+     - 344.8 mV
+     - 427.6 mV
+     - 394.8 mV
+     - 409.0 mV
+   * - write-trip current, mean + 3 sigma (at most -5 uA)
+     - -23.1 uA
+     - -43.0 uA
+     - -12.1 uA
+     - -41.4 uA
+   * - write margin, mean - 3 sigma (at least 50 mV)
+     - 160.5 mV
+     - 251.5 mV
+     - 111.4 mV
+     - 262.4 mV
+
+Every row met its limit at every crossing, with two exceptions, neither a
+failure of the design:
+
+- SAE to Q read 1.243 ns at ss_bcs. Its limit is a stretch row judged at tt
+  alone, where it reads 0.759 ns; the slow corners are covered by read
+  access instead.
+- At ss_bcs the first sleep run gave no power-down current: ``signoff`` set the
+  figure aside as "not measured", because 0.0020 uA lies a thousand times
+  below the 2 uA limit and it took the unit for a mistake. The sleep bench
+  prints the current in uA, so its bench entry now says so (as_printed), and
+  the second run of the same crossing read 0.0020 uA, met.
+
+The deepest VDDP dip at the crossings is 67 mV, at ff_cold. The write-margin
+and write N-curve benches put the wordline 80 mV below vdd, so they stay
+below the lowest VDDP of the macro at every corner and crossing.

@@ -34,47 +34,76 @@ below.
 
 ## Results
 
-Every figure below comes from the schematic (xschem leaf netlists with kit
-junction areas and estimated wire loads), simulated by ngspice 45 through
-`signoff`. No block is drawn yet, so no figure is from an extracted layout.
-All figures are from one whole sign-off run, `make test` (`signoff run
-signoff/periphsense.toml`) of this revision on 8 cores, on the schematic. The
-worst corner is named; a mismatch row gives the statistic over 30 fixed-seed
-samples at each corner.
+The column slice (precharge, write driver, sense amplifier) is drawn, and
+every testbench of the macro simulates its extracted netlist (Magic, with
+parasitic capacitance). The other blocks are simulated from their xschem
+schematics with kit junction areas. The view column says which applies to
+the figure: "extracted slice" means the macro or the slice bench with the
+slice as extracted, "schematic" a bench with no drawn block in it. All
+figures are from ngspice 45 through `signoff`, in the whole sign-off run
+(`make test`) of this revision, which @RUN@. A mismatch row gives the
+statistic over 30 fixed-seed samples at each corner.
 
 | row | limit | figure | worst corner | view |
 |---|---|---|---|---|
-| function_typical | 0 wrong bits at tt | 0 | tt | schematic |
-| function | 0 wrong bits at every corner | 0 at all five corners | - | schematic |
-| bitline_split | at least 120 mV (ss, sf, fs) | 1124.8 mV | sf | schematic |
-| bitline_split_low_supply | at least 120 mV (tt, ff at 1.08 V) | 1120.7 mV | ff, 1.08 V | schematic |
-| read_access_cold | at most 8 ns | 6.89 ns | ss, 0 C | schematic |
-| read_access_hot | at most 8 ns | 6.86 ns | ss, 85 C | schematic |
-| active_power | at most 600 uW | 271.3 uW | tt | schematic |
-| sae_to_output (stretch) | at most 0.8 ns | 0.769 ns | tt | schematic |
-| offset_sigma | sigma at most 10 mV | 5.28 mV (4.16 to 5.28 over the corners) | ff | schematic |
-| offset_sigma_stretch (stretch) | sigma at most 6 mV | 5.28 mV | ff | schematic |
-| read_svnm | mean - 3 sigma at least 100 mV | 341.6 mV | fs | schematic |
-| write_trip_current | mean + 3 sigma at most -5 uA | -12.9 uA | ss | schematic |
-| wake_read | 1 (right) | 1 at all five corners | - | schematic |
-| powerdown_current | at most 2 uA | 1.18 uA | ff | schematic |
-| powerdown_retention | 1 (all retained) | 1 | ff | schematic |
-| model_split | at most 10 % | not built yet | - | - |
-| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | not built yet | - | - |
-| decode_all_words (own row) | 0 wrong bits | 0 | tt | schematic |
-| wake_q_held (own row) | 1 (kept) | 1 at all five corners | - | schematic |
-| entry_blocks_access (own row) | 1 (right) | 1 at all five corners | - | schematic |
+@TABLE@
 
-The specification asks for offset_sigma, the read access rows and
-sae_to_output on the extracted column slice. The slice is not drawn yet, so
-these figures are from the schematic and the rows stay open in
-`signoff/pending` for the drawn slice.
+Stretch rows are printed and gate nothing. The rows model_split and the
+five sequencer rows are not built yet and stand in `signoff/pending`, with
+the power-down release sweep for t_wake, the sequencer, the model and the
+datasheet.
 
-Figures recorded by the same run with no limit of their own: the lowest VDDP
-is 1262 mV at ff 1.32 V (a dip of 58 mV on the precharge peak, against the
-plan's 50 mV), the bitline slope 0.5 ns after the wordline rises is
--322 mV/ns at tt, and SAE to Q is 1.29 ns at ss. At the wake edge VDDP, the
-bitlines and the amplifier inputs are within 1 mV of vdd at every corner.
+Other figures of the same run with no limit of their own: the lowest VDDP
+is @VDDP@, the bitline slope 0.5 ns after the wordline rises is
+@SLOPE@ mV/ns at tt, and SAE to Q is @SAEQSS@ ns at ss. At the wake edge
+VDDP, the bitlines and the amplifier inputs are within 1 mV of vdd at every
+corner.
+
+### Offset over 100 samples
+
+Thirty samples read a sigma within roughly 0.74 to 1.26 of the true one,
+so the offset bench was also run once with 100 samples at tt and ff
+(`signoff sim signoff/periphsense.toml offset --corner tt --samples 100`, and
+the same at ff), on the extracted slice:
+
+| corner | sigma, 100 samples | sigma, 30 samples (whole run) | offset with no mismatch |
+|---|---|---|---|
+@OFF100@
+
+### Column slice
+
+![ps_colslice layout](doc/ps_colslice.png)
+
+The slice is 9.6 by 20.6 um (197.76 um2). Its width is four column pitches
+of 2.4 um, so the 16 slices tile the 16 columns in four tiers of four, and
+with the 4:1 column mux of later work one slice serves four columns. `layout/ps_colslice.tcl` draws it with the kit's device
+generators. The input pair is two columns of two fingers each, every input
+taking opposite corners, with dummy poly around it. Each crossing of the two
+sides of the amplifier swaps levels at the centre line, so both sides see
+the same neighbours; the systematic offset this leaves is the own row
+offset_nominal. Its sign-off as a drawn block, `signoff/ps_colslice.toml`,
+checks DRC and LVS and decides a 120 mV split four times, alternating sign,
+at tt, at ss 1.08 V 0 C and at ff 1.32 V 85 C (row slice_decision). The
+project's own rule script, `tools/kitrules.tcl`, measures LU.b and the
+wide-line spaces on the drawn slice (`make kitrules`). Its worst LU.b
+distance is 6.53 um (limit 20 um) and its worst Metal1 space beside a wide
+line 0.25 um (limit 0.22 um); no line on Metal2 or Metal3 is wide enough for
+the wide-line rule, and Metal4 to TopMetal2 are not drawn.
+
+### Crossings
+
+Each block's shortest testbench was run once at the crossings of the
+supply, temperature and passive ranges that the five corners leave out
+(`make -j3 crossings`, outside CI). Every figure, with the run, is in
+[doc/crossings.rst](doc/crossings.rst). @CROSSINGS@
+
+### Planted faults
+
+| fault | slip | caught by |
+|---|---|---|
+| wlen_clamp_polarity | the wordline-enable gate of ps_phase takes CLAMP for CLAMP_N | function_typical |
+| inp_stub | the inp drop of the drawn slice runs 1 um past its via | offset_nominal |
+| precharge_clk | the precharge gate of ps_phase takes CLK for CLK_N | not caught: every word still reads right at tt, so it is a listed miss in `signoff/pending` |
 
 ## Setup and use
 
@@ -92,8 +121,11 @@ The project needs these tools of the machine, none of which it builds:
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, through `signoff` |
 | xschem | netlists of the leaf cells |
-| Tcl 8.6 with tcltest | the N-curve extractor, the array generator and their tests |
-| IHP SG13G2 under `$PDK_ROOT` | device models and xschem symbols |
+| Magic | draws the column slice from its Tcl script; `signoff` also runs it for DRC and extraction |
+| netgen, KLayout | checks of the drawn slice, run by `signoff` |
+| `$PYTHON_EXE` with the klayout module | the layout plot (`make plots`); CI does not run it |
+| Tcl 8.6 with tcltest | the N-curve extractor, the array generator, the rule script and their tests |
+| IHP SG13G2 under `$PDK_ROOT` | device models, xschem symbols and Magic's device generators |
 
 `.ci/run` checks these, installs the distribution's packages it needs, and
 calls `make test`. Open items, rows not met yet and parts not built yet are
@@ -141,30 +173,15 @@ fall + 0.2 ns.
 
 | testbench | what it runs | rows |
 |---|---|---|
-| macro | ps_core for 9 cycles: checkerboard to word 0 and its inverse to word 15 with write-through checks, reads of 0, 15, 0, 15 (the address for the third read changes at the CLK fall), read of 0, write of its inverse to 0, read of 0 | function_typical, function, bitline_split, bitline_split_low_supply, read_access_cold, read_access_hot, active_power, sae_to_output |
+| macro | ps_core for 9 cycles from 16 stored words: checkerboard to word 0 and its inverse to word 15 with write-through checks, reads of 0, 15, 0, 15 (the address for the third read changes at the CLK fall), read of 0, write of its inverse to 0, read of 0 | function_typical, function, bitline_split, bitline_split_low_supply, read_access_cold, read_access_hot, active_power, sae_to_output |
 | decode | ps_core with 16 distinct words stored by .ic, read back at all 16 addresses | decode_all_words |
-| offset | ps_colslice with 16 idle cells on its bitlines, a 9-step search of the flipping split from each history, one mismatch sample a run | offset_sigma, offset_sigma_stretch |
-| ncurve | ps_bitcell read N-curve and write-trip N-curve (wordline at the lowest VDDP of the macro), figures by tools/ncurve.tcl | read_svnm, write_trip_current |
+| offset | ps_colslice with 16 idle cells on its bitlines, a 9-step search of the flipping split from each history, one mismatch sample a run, and one run with no mismatch | offset_sigma, offset_sigma_stretch, offset_nominal |
+| ncurve | ps_bitcell read N-curve and write-trip N-curve (wordline 80 mV below vdd, below the lowest VDDP of the macro), figures by tools/ncurve.tcl | read_svnm, write_trip_current |
+| wmargin | ps_bitcell with BL ramped down from vdd over 100 ns, BLB at vdd and the wordline 80 mV below vdd; the BL voltage where Q and QB cross | write_margin |
 | sleep | ps_core: ordered entry with a write presented and blocked; wake-up read from the collapsed state; power-down current settled from that state with 11 of the 21 input pins high | wake_read, wake_q_held, entry_blocks_access, powerdown_current, powerdown_retention |
+| slice | the drawn ps_colslice alone, four decisions at a 120 mV split of alternating sign with 16 cells on each bitline (`signoff/ps_colslice.toml`) | slice_decision |
 
-Run times from the same sign-off run, read from the creation and last
-write of each run's log, with eight single-threaded runs sharing eight
-cores. They agree with the CPU time that `time` gave for single runs at tt
-while designing (4.4 min a macro run, 5.5 min a sleep run).
-
-| testbench | runs | time of one run | target |
-|---|---|---|---|
-| macro | 8 | 4.1 to 4.8 min | 6 min |
-| sleep | 5 | 5.3 to 5.5 min | 6 min |
-| decode | 1 | 8.6 min | none |
-| offset | 150 | 13 to 20 s, median 16 s | 20 s |
-| ncurve | 150 | under 1 s | 5 s |
-
-The slowest offset samples reach the 20 s target, and in an earlier run of
-the same netlists they missed it by about 1 s. Each sample makes 36
-decisions (9 search steps of four) with a 20 ps time step, which two samples
-at ff and fs needed to converge. The whole of `.ci/run` took 18 min 19 s on
-8 cores, against a target of 25 min.
+@RUNTIMES@
 
 ## Files
 
@@ -172,8 +189,10 @@ at ff and fs needed to converge. The whole of `.ci/run` took 18 min 19 s on
 |---|---|
 | `xschem/` | leaf cells, xschem schematics |
 | `netlist/` | levels above the leaves in SPICE; `ps_array.sp` and `ps_array_preload.inc` are typed out by `ps_array.tcl`, the other levels are edited directly |
-| `benches/` | ngspice testbenches; the checks and figures of the macro, decode and sleep testbenches are in their `.inc` files |
-| `tools/` | the N-curve extractor |
-| `tests/` | tcltest of the N-curve extractor and of the testbench checks, which are fed synthetic waveforms of known answer in plain ngspice; inputs in `tests/cases/` |
-| `signoff/` | sign-off configuration, the locked limits, the list of open items |
-| `doc/` | design review table, design-failure notes |
+| `layout/` | `ps_colslice.tcl`, the Magic Tcl script that draws the column slice |
+| `benches/` | ngspice testbenches; the checks and figures of the macro, decode, sleep and slice testbenches are in their `.inc` files |
+| `tools/` | the N-curve extractor, the rule script `kitrules.tcl`, and `plot_layout.py`, which draws `doc/ps_colslice.png` from the slice's GDS (`make plots`) |
+| `tests/` | tcltest of the N-curve extractor, the rule script and the testbench checks, which are fed synthetic waveforms and small layouts of known answer; inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `signoff/` | sign-off configurations of the macro and of the drawn slice, the locked limits, the list of open items |
+| `crossings/` | the corners with the kit's passives at the opposite extreme to the MOS, used only by `make crossings` |
+| `doc/` | design review table, design-failure notes, crossings table, the slice's layout plot |
