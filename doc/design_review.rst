@@ -253,9 +253,12 @@ wherever the slice is in it.
      - 30 samples read the offset sigma low; with 100 samples ff could sit
        near the 6 mV stretch limit.
      - serious
-     - The 100-sample figures at tt and ff are recorded once outside CI in
-       the README (signoff sim of the offset bench with --samples 100),
-       on the extracted slice.
+     - The offset bench ran once outside CI with 100 samples at tt and ff
+       on the extracted slice (signoff sim of the offset bench with
+       --samples 100): 4.72 mV at tt and 5.66 mV at ff, against 5.01 and
+       5.81 mV over the 30 samples of the whole run. The aim of 4.5 mV at
+       ff is not reached; the binding 10 mV holds, and the 6 mV stretch
+       row holds by 0.2 mV.
      - README, offset section.
    * - W3
      - SAE to Q had 4 % margin on the schematic (0.769 ns against 0.8 ns),
@@ -274,8 +277,10 @@ wherever the slice is in it.
      - Own row offset_nominal: the offset bench with no mismatch within
        +-1.5 mV at every corner on the extracted slice. The first drawn
        slice read +6.25 mV; the crossings now swap levels at the centre
-       line (design-failure notes). The planted layout fault draws the inp
-       drop 1 um long and must fail this row.
+       line (design-failure notes), and the whole run reads -0.625 to
+       +0.125 mV over the five corners. The planted layout fault draws the
+       inp drop 1 um long, and the whole run's fault check shows it failing
+       this row.
      - offset_nominal at five corners; the planted fault inp_stub.
    * - m12
      - The write_margin and write N-curve benches put a typed dip on the

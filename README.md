@@ -36,73 +36,120 @@ below.
 
 The column slice (precharge, write driver, sense amplifier) is drawn, and
 every testbench of the macro simulates its extracted netlist (Magic, with
-parasitic capacitance). The other blocks are simulated from their xschem
-schematics with kit junction areas. The view column says which applies to
-the figure: "extracted slice" means the macro or the slice bench with the
-slice as extracted, "schematic" a bench with no drawn block in it. All
-figures are from ngspice 45 through `signoff`, in the whole sign-off run
-(`make test`) of this revision, which @RUN@. A mismatch row gives the
-statistic over 30 fixed-seed samples at each corner.
+wiring capacitance and no wiring resistance). The other blocks are simulated
+from their xschem schematics with kit junction areas. The view column says
+which applies to the figure: "extracted slice" means the macro or the slice
+bench with the slice as extracted, "schematic" a bench with no drawn block in
+it. All figures are from ngspice 45 through `signoff`, in the whole sign-off
+run (`make test`) of this revision in `.ci/run` on a clean clone, which ended
+SIGNOFF OPEN for periphsense, failing only on the items listed in
+`signoff/pending`, and SIGNOFF PASS for ps_colslice. `signoff` labels every
+row of the periphsense configuration "met on the schematic", although the
+netlist of ps_colslice that it simulates there is the Magic extraction (the
+run's netlists/ps_colslice.spice starts "extracted by Magic" and carries the
+wiring capacitors); the view column below follows the netlist. A mismatch row
+gives the statistic over 30 fixed-seed samples at each corner.
 
 | row | limit | figure | worst corner | view |
 |---|---|---|---|---|
-@TABLE@
+| function_typical | 0 wrong bits at tt | 0 | tt | extracted slice |
+| function | 0 wrong bits at every corner | 0 at all five corners | - | extracted slice |
+| bitline_split | at least 120 mV (ss, sf, fs) | 1057.7 mV | sf | extracted slice |
+| bitline_split_low_supply | at least 120 mV (tt, ff at 1.08 V) | 1048.3 mV | ff, 1.08 V | extracted slice |
+| read_access_cold | at most 8 ns | 6.91 ns | ss, 0 C | extracted slice |
+| read_access_hot | at most 8 ns | 6.92 ns | ss, 85 C | extracted slice |
+| active_power | at most 600 uW | 353.5 uW | tt | extracted slice |
+| sae_to_output (stretch) | at most 0.8 ns | 0.759 ns | tt | extracted slice |
+| offset_sigma | sigma at most 10 mV | 5.81 mV (4.59 to 5.81 over the corners) | ff | extracted slice |
+| offset_sigma_stretch (stretch) | sigma at most 6 mV | 5.81 mV | ff | extracted slice |
+| offset_nominal (own row) | within +-1.5 mV with no mismatch | -0.625 mV (-0.625 to +0.125 over the corners) | ss | extracted slice |
+| read_svnm | mean - 3 sigma at least 100 mV | 318.6 mV | fs | schematic |
+| write_trip_current | mean + 3 sigma at most -5 uA | -12.1 uA | ss | schematic |
+| write_margin (own row) | mean - 3 sigma at least 50 mV | 78.4 mV | sf | schematic |
+| wake_read | 1 (right) | 1 at all five corners | - | extracted slice |
+| powerdown_current | at most 2 uA | 1.26 uA | ff | extracted slice |
+| powerdown_retention | 1 (all retained) | 1 | ff | extracted slice |
+| model_split | at most 10 % | not built yet | - | - |
+| sequencer_bench, sequencer_reset, sequencer_route, sequencer_setup, sequencer_hold | 0 failures, 0 unknown, 0 violations, slack at least 0 | not built yet | - | - |
+| decode_all_words (own row) | 0 wrong bits | 0 | tt | extracted slice |
+| wake_q_held (own row) | 1 (kept) | 1 at all five corners | - | extracted slice |
+| entry_blocks_access (own row) | 1 (right) | 1 at all five corners | - | extracted slice |
+| slice_decision (ps_colslice) | 0 wrong decisions | 0 at tt, ss 1.08 V 0 C and ff 1.32 V 85 C | - | extracted slice |
+| DRC and LVS of ps_colslice | clean | 0 DRC errors, LVS match | - | layout |
 
-Stretch rows are printed and gate nothing. The rows model_split and the
-five sequencer rows are not built yet and stand in `signoff/pending`, with
-the power-down release sweep for t_wake, the sequencer, the model and the
+Stretch rows are printed and gate nothing. The rows model_split and the five
+sequencer rows are not built yet and stand in `signoff/pending`, with the
+power-down release sweep for t_wake, the sequencer, the model and the
 datasheet.
 
-Other figures of the same run with no limit of their own: the lowest VDDP
-is @VDDP@, the bitline slope 0.5 ns after the wordline rises is
-@SLOPE@ mV/ns at tt, and SAE to Q is @SAEQSS@ ns at ss. At the wake edge
-VDDP, the bitlines and the amplifier inputs are within 1 mV of vdd at every
-corner.
+Other figures of the same run with no limit of their own: the lowest VDDP is
+1254.2 mV at ff 1.32 V (a dip of 65.8 mV on the precharge peak), the bitline
+slope 0.5 ns after the wordline rises is -230.6 mV/ns at tt, and SAE to Q is
+1.249 ns at ss. At the wake edge VDDP, the bitlines and the amplifier inputs
+are within 1 mV of vdd at every corner.
 
 ### Offset over 100 samples
 
-Thirty samples read a sigma within roughly 0.74 to 1.26 of the true one,
-so the offset bench was also run once with 100 samples at tt and ff
-(`signoff sim signoff/periphsense.toml offset --corner tt --samples 100`, and
-the same at ff), on the extracted slice:
+Thirty samples read a sigma within roughly 0.74 to 1.26 of the true one, so
+the offset bench was also run once with 100 samples at tt and ff (`signoff sim
+signoff/periphsense.toml offset --corner tt --samples 100`, and the same at
+ff), on the extracted slice:
 
 | corner | sigma, 100 samples | sigma, 30 samples (whole run) | offset with no mismatch |
 |---|---|---|---|
-@OFF100@
+| tt | 4.72 mV | 5.01 mV | -0.125 mV |
+| ff | 5.66 mV | 5.81 mV | +0.125 mV |
+
+The plan aimed the drawn pair at 4.5 mV or less at ff. The extracted slice
+reads 5.66 mV there over 100 samples, so that aim is not reached; the binding
+10 mV holds with margin, and the 6 mV stretch row holds by 0.2 mV over 30
+samples (5.81 mV at ff, the same at ff with slow passives in the crossings).
 
 ### Column slice
 
 ![ps_colslice layout](doc/ps_colslice.png)
 
-The slice is 9.6 by 20.6 um (197.76 um2). Its width is four column pitches
-of 2.4 um, so the 16 slices tile the 16 columns in four tiers of four, and
-with the 4:1 column mux of later work one slice serves four columns. `layout/ps_colslice.tcl` draws it with the kit's device
-generators. The input pair is two columns of two fingers each, every input
-taking opposite corners, with dummy poly around it. Each crossing of the two
-sides of the amplifier swaps levels at the centre line, so both sides see
-the same neighbours; the systematic offset this leaves is the own row
-offset_nominal. Its sign-off as a drawn block, `signoff/ps_colslice.toml`,
-checks DRC and LVS and decides a 120 mV split four times, alternating sign,
-at tt, at ss 1.08 V 0 C and at ff 1.32 V 85 C (row slice_decision). The
-project's own rule script, `tools/kitrules.tcl`, measures LU.b and the
-wide-line spaces on the drawn slice (`make kitrules`). Its worst LU.b
-distance is 6.53 um (limit 20 um) and its worst Metal1 space beside a wide
-line 0.25 um (limit 0.22 um); no line on Metal2 or Metal3 is wide enough for
-the wide-line rule, and Metal4 to TopMetal2 are not drawn.
+The slice is 9.6 by 20.6 um (197.76 um2). Its width is four column pitches of
+2.4 um, so the 16 slices tile the 16 columns in four tiers of four, and with
+the 4:1 column mux of later work one slice serves four columns.
+`layout/ps_colslice.tcl` draws it with the kit's device generators. The input
+pair is two columns of two fingers each, every input taking opposite corners,
+with dummy poly around it. Each crossing of the two sides of the amplifier
+swaps levels at the centre line, so both sides see the same neighbours; the
+systematic offset this leaves is the own row offset_nominal. Its sign-off as a
+drawn block, `signoff/ps_colslice.toml`, checks DRC and LVS and decides a 120
+mV split four times, alternating sign, at tt, at ss 1.08 V 0 C and at ff 1.32
+V 85 C (row slice_decision). The project's own rule script,
+`tools/kitrules.tcl`, measures LU.b and the wide-line spaces on the drawn
+slice (`make kitrules`). Its worst LU.b distance is 6.53 um (limit 20 um) and
+its worst Metal1 space beside a wide line 0.25 um (limit 0.22 um); no line on
+Metal2 or Metal3 is wide enough for the wide-line rule, and Metal4 to
+TopMetal2 are not drawn.
 
 ### Crossings
 
-Each block's shortest testbench was run once at the crossings of the
-supply, temperature and passive ranges that the five corners leave out
-(`make -j3 crossings`, outside CI). Every figure, with the run, is in
-[doc/crossings.rst](doc/crossings.rst). @CROSSINGS@
+Each block's shortest testbench was run once at the crossings of the supply,
+temperature and passive ranges that the five corners leave out (`make -j3
+crossings`, outside CI). Every figure, with the run, is in
+[doc/crossings.rst](doc/crossings.rst). The crossings are ff at 1.08 V 85 C,
+ff at 1.32 V 0 C, ss 1.08 V 0 C with the kit's resistors, capacitors and HBTs
+at their fast end, and ff 1.32 V 85 C with them at their slow end. Every row
+met its limit at every crossing, except SAE to Q at ss 1.08 V 0 C (1.243 ns),
+whose stretch limit is judged at tt alone. The sleep run at ss with fast
+passives ran twice, because `signoff` set aside its first power-down current
+(0.0020 uA) as a unit mistake; the table says why. The lowest offset margin is at ff
+1.32 V 85 C with slow passives, 5.81 mV over 30 samples against the 6 mV
+stretch row, and the deepest VDDP dip is 67 mV at ff 1.32 V 0 C.
 
 ### Planted faults
 
+Each fault is a patch in `tests/faults/` that the fault check of the whole
+run applies to a copy of the project. Figures from the same whole run:
+
 | fault | slip | caught by |
 |---|---|---|
-| wlen_clamp_polarity | the wordline-enable gate of ps_phase takes CLAMP for CLAMP_N | function_typical |
-| inp_stub | the inp drop of the drawn slice runs 1 um past its via | offset_nominal |
+| wlen_clamp_polarity | the wordline-enable gate of ps_phase takes CLAMP for CLAMP_N | function_typical: 72 wrong bits at tt |
+| inp_stub | the inp drop of the drawn slice runs 1 um past its via | offset_nominal: -9.6 to -13.4 mV over the five corners |
 | precharge_clk | the precharge gate of ps_phase takes CLK for CLK_N | not caught: every word still reads right at tt, so it is a listed miss in `signoff/pending` |
 
 ## Setup and use
@@ -111,7 +158,7 @@ Two commands do all the setup on a fresh machine with the tools below:
 
 ```
 make        # builds the netlists and runs the macro testbench at typical, printing its figures
-make test   # tcltest, then `signoff run` whole on every configuration in signoff/
+make test   # draws the slice, rule script, tcltest, then `signoff run` whole on every configuration in signoff/
 ```
 
 The project needs these tools of the machine, none of which it builds:
@@ -121,8 +168,8 @@ The project needs these tools of the machine, none of which it builds:
 | `signoff` | the project's sign-off; its last line is the verdict, and only SIGNOFF PASS is signed off |
 | ngspice 45 | every simulation, through `signoff` |
 | xschem | netlists of the leaf cells |
-| Magic | draws the column slice from its Tcl script; `signoff` also runs it for DRC and extraction |
-| netgen, KLayout | checks of the drawn slice, run by `signoff` |
+| Magic | draws the column slice from its Tcl script, and reads it for the rule script |
+| Magic, netgen, KLayout | the checks of the drawn slice that `signoff` runs |
 | `$PYTHON_EXE` with the klayout module | the layout plot (`make plots`); CI does not run it |
 | Tcl 8.6 with tcltest | the N-curve extractor, the array generator, the rule script and their tests |
 | IHP SG13G2 under `$PDK_ROOT` | device models, xschem symbols and Magic's device generators |
@@ -150,11 +197,11 @@ At the CLK rise the input latches close, PRE_N rises, and WLEN (CLK and not
 CLAMP and ACCESS) raises the selected wordline. In a write the write driver,
 enabled by WE and WLEN, pulls BL or BLB to VSS. The split develops while CLK
 is high, close to full swing with 16 cells. At the CLK fall the wordline and
-write driver turn off, and SAE rises as a pulse of about 1.5 ns: the
-isolation turns off, the StrongARM resolves into the SR latch, and Q follows
-through the hold latch. PRE_N falls after SAE has risen, and the isolation
-reopens when SAE falls, so the amplifier inputs precharge with the bitlines.
-The input latches open only while CLK and WLEN are both low.
+write driver turn off, and SAE rises as a pulse of about 1.5 ns: the isolation
+turns off, the StrongARM resolves into the SR latch, and Q follows through the
+hold latch. PRE_N falls after SAE has risen, and the isolation reopens when
+SAE falls, so the amplifier inputs precharge with the bitlines. The input
+latches open only while CLK and WLEN are both low.
 
 ## Power modes
 
@@ -181,7 +228,25 @@ fall + 0.2 ns.
 | sleep | ps_core: ordered entry with a write presented and blocked; wake-up read from the collapsed state; power-down current settled from that state with 11 of the 21 input pins high | wake_read, wake_q_held, entry_blocks_access, powerdown_current, powerdown_retention |
 | slice | the drawn ps_colslice alone, four decisions at a 120 mV split of alternating sign with 16 cells on each bitline (`signoff/ps_colslice.toml`) | slice_decision |
 
-@RUNTIMES@
+Run times from the same whole run, read from the creation of each run's deck
+and the last write of its log, with the configurations side by side on 8
+cores. The macro and sleep runs take longer than in the schematic-only landing
+(4.1 to 5.5 min). They now simulate the extracted slice, with 223 wiring
+capacitors a column, and the macro's operating point is found by gmin stepping
+from 16 stored words.
+
+| testbench | runs | time of one run |
+|---|---|---|
+| macro | 8 | 5.3 to 9.6 min, median 5.8 min |
+| sleep | 5 | 5.1 to 7.1 min, median 5.6 min |
+| decode | 1 | 9.2 min |
+| offset | 155 | 12 to 18 s, median 14 s |
+| ncurve | 150 | under 1 s |
+| wmargin | 150 | under 1 s |
+| planted faults | 3 | 5.6 min for the three together |
+
+The whole of `.ci/run` took 26 min 18 s on 8 cores, against the 30 minutes
+that CI aims at. The crossings (`make -j3 crossings`, 20 runs) took 29 min.
 
 ## Files
 
@@ -196,3 +261,4 @@ fall + 0.2 ns.
 | `signoff/` | sign-off configurations of the macro and of the drawn slice, the locked limits, the list of open items |
 | `crossings/` | the corners with the kit's passives at the opposite extreme to the MOS, used only by `make crossings` |
 | `doc/` | design review table, design-failure notes, crossings table, the slice's layout plot |
+
