@@ -4,7 +4,8 @@ Crossings
 The five corners of the specification pair process with one supply and one
 temperature each. The crossings below are the cases of the specification's
 ranges that they leave out. Each block's shortest testbench ran once at each
-crossing, with the extracted column slice wherever the slice is in the bench,
+crossing, with the extracted column slice wherever the slice is in the bench
+(macro, sleep and offset; ncurve and wmargin simulate the schematic cell),
 in ``make -j3 crossings`` of this revision (logs in build/crossings/). The runs
 are outside CI.
 

@@ -1,8 +1,9 @@
 Design failures
 ===============
 
-Each entry gives what failed, its cause and the fix. Every figure is from the
-schematic, in the run that the entry names.
+Each entry gives what failed, its cause and the fix, with the run that showed
+it. Entries before the column slice was drawn are from the schematic; later
+ones say whether the run simulated the extracted slice.
 
 Bitcell write-trip current at fs
 --------------------------------
@@ -158,7 +159,8 @@ crossing vdd/2, 290 ps through the buffers, the SR latch and the output
 inverter of the slice, and 170 ps through the Q hold latch into 10 fF. The
 slowest bit is the one whose Q falls: both the SR latch and the hold latch
 raise their inner node through a series PMOS pair. Three attempts, each
-timed by .meas on the saved waveforms of a copy of the macro bench at tt
+timed by .meas on the saved waveforms of a copy of the macro bench at tt with
+the extracted slice
 (reads at 30, 40 and 50 ns, bits 0 and 15, crossings interpolated, so a
 little above the bench's own figure):
 
@@ -182,3 +184,14 @@ right (0 wrong bits; read power 418 uW against 354 uW, bitline slope
 -13 mV/ns against -706 mV/ns at tt 1.08 V), so function_typical does not see
 it. It stays planted, as a listed miss in signoff/pending, beside the fault
 that the row does catch (the wordline enable taking CLAMP for CLAMP_N).
+
+Sleep bench probes after extraction
+-----------------------------------
+
+The first sleep runs with the extracted slice gave no figures at any corner
+(signoff sim of the sleep bench): the bench read the amplifier inputs as
+xcore.xcol0.xsense.inp and .inn, the hierarchical names of the schematic, and
+the Magic extraction is flat with nodes named xsense_inp and xsense_inn. The
+bench and its known-answer test now use the extracted names, and the rerun met
+every sleep row at all five corners.
+

@@ -290,4 +290,14 @@ wherever the slice is in it.
        ff 1.32 V, 65.8 mV (signoff sim of the macro bench); both benches
        now take 80 mV. The crossings table gives the dip at the crossings.
      - ncurve and wmargin benches; vddp_min_mv of the macro bench.
-
+   * - m13
+     - Once the slice is drawn, a planted fault in the schematic of a drawn
+       cell changes no netlist that a bench simulates, so it could never be
+       caught.
+     - minor
+     - The circuit faults sit in ps_phase, which stays schematic, and the
+       layout fault is a patch of the layout script that the fault check
+       rebuilds.
+     - the fault check of the whole run: wlen_clamp_polarity fails
+       function_typical (72 wrong bits at tt) and inp_stub fails
+       offset_nominal; precharge_clk is a listed miss.

@@ -255,7 +255,7 @@ that CI aims at. The crossings (`make -j3 crossings`, 20 runs) took 29 min.
 | `xschem/` | leaf cells, xschem schematics |
 | `netlist/` | levels above the leaves in SPICE; `ps_array.sp` and `ps_array_preload.inc` are typed out by `ps_array.tcl`, the other levels are edited directly |
 | `layout/` | `ps_colslice.tcl`, the Magic Tcl script that draws the column slice |
-| `benches/` | ngspice testbenches; the checks and figures of the macro, decode, sleep and slice testbenches are in their `.inc` files |
+| `benches/` | ngspice testbenches; the checks and figures of the macro, decode, sleep and slice testbenches are in their `.inc` files, and the bitline load that the offset and slice testbenches share is `bitline_load.inc` |
 | `tools/` | the N-curve extractor, the rule script `kitrules.tcl`, and `plot_layout.py`, which draws `doc/ps_colslice.png` from the slice's GDS (`make plots`) |
 | `tests/` | tcltest of the N-curve extractor, the rule script and the testbench checks, which are fed synthetic waveforms and small layouts of known answer; inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | sign-off configurations of the macro and of the drawn slice, the locked limits, the list of open items |
