@@ -246,7 +246,9 @@ from 16 stored words.
 | planted faults | 3 | 5.6 min for the three together |
 
 The whole of `.ci/run` took 26 min 18 s on 8 cores, against the 30 minutes
-that CI aims at. The crossings (`make -j3 crossings`, 20 runs) took 29 min.
+that CI aims at, and 25 min 34 s in a second run on a fresh clone after the
+offset and slice testbenches came to share their bitline load, with the same
+figures. The crossings (`make -j3 crossings`, 20 runs) took 29 min.
 
 ## Files
 
