@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/ps_*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := netlist/ps_array.sp netlist/ps_array_preload.inc
 
-.PHONY: all netlists layout kitrules plots macro crossings test tcltest signoff clean
+.PHONY: all netlists layout flow cosim kitrules plots timing noise model-records macro crossings test tcltest signoff clean
 
 all: macro
 
@@ -35,9 +35,46 @@ build/gds/ps_colslice.gds: layout/ps_colslice.tcl
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ps_colslice.tcl </dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
 
-# picture of the drawn slice for the README, outside CI
-plots: build/gds/ps_colslice.gds
+# datasheet runs, outside CI; no row uses their benches, so `signoff run`
+# leaves them out
+TIMING_CORNERS := ss ff
+NOISE_CORNERS := tt ss ff sf fs
+
+# setup and hold of A, WE, D and PD; the two corners run side by side
+timing: netlists layout
+	@mkdir -p build/timing; pids=(); \
+	for corner in $(TIMING_CORNERS); do \
+	  signoff sim $(CONFIG) setup_hold --corner $$corner --out build/timing/$$corner \
+	    > build/timing/$$corner.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	for corner in $(TIMING_CORNERS); do \
+	  cat build/timing/$$corner.log; \
+	  grep -q 'hold_pd_ps=' build/timing/$$corner.log || { echo "$$corner: no setup and hold figures"; status=1; }; \
+	done; \
+	exit $$status
+
+noise: netlists layout
+	@mkdir -p build/noise; status=0; \
+	for corner in $(NOISE_CORNERS); do \
+	  signoff sim $(CONFIG) sa_noise --corner $$corner --out build/noise/$$corner \
+	    > build/noise/$$corner.log 2>&1 || status=1; \
+	  cat build/noise/$$corner.log; \
+	  grep -q 'sa_noise_uv_rms=' build/noise/$$corner.log || { echo "$$corner: no noise figure"; status=1; }; \
+	done; \
+	exit $$status
+
+# pictures for the README and the datasheet, outside CI
+plots: build/gds/ps_colslice.gds netlists layout
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/ps_colslice.png 560 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	@mkdir -p build/plots
+	signoff sim $(CONFIG) waveform --corner tt --out build/plots/waveform > build/plots/waveform.log 2>&1
+	gnuplot -e "data='build/plots/waveform/spec/waveform/tt/waveform.dat'; run='signoff sim waveform --corner tt, extracted ps_colslice'; out='doc/read_waveform.png'" tools/plot/read_waveform.gp
+	signoff sim $(CONFIG) ncurve --corner tt --samples 0 --out build/plots/ncurve > build/plots/ncurve.log 2>&1
+	gnuplot -e "dir='build/plots/ncurve/spec/ncurve/tt'; run='signoff sim ncurve --corner tt --samples 0, schematic ps_bitcell'; out='doc/ncurves.png'" tools/plot/ncurves.gp
+	signoff sim $(CONFIG) offset --corner tt --samples 100 -j 2 --out build/plots/offset > build/plots/offset.log 2>&1
+	tclsh tools/plot_offset.tcl build/plots/offset build/plots/offset.dat
+	gnuplot -e "data='build/plots/offset.dat'; run='signoff sim offset --corner tt --samples 100, extracted ps_colslice'; out='doc/offset_histogram.png'" tools/plot/offset_histogram.gp
 
 # the project's own LU.b and wide-line spacing checks
 kitrules: build/gds/ps_colslice.gds
@@ -47,8 +84,45 @@ build/lvs/ps_colslice.spice: netlist/ps_colslice.sp build/xschem/ps_precharge.sp
 	@mkdir -p build/lvs
 	cat $^ > $@
 
+# power-mode sequencer through the stock flow, with its routed netlist in the
+# kit's standard-cell transistors for the sleep bench
+flow: build/flow/ps_pmseq.cdl build/flow/sg13g2_stdcell.spice
+
+build/flow/ps_pmseq.cdl build/flow/ps_pmseq.v &: rtl/ps_pmseq.sv $(wildcard flow/*)
+	tclsh flow/run.tcl
+
+build/flow/sg13g2_stdcell.spice:
+	@mkdir -p build/flow
+	cp $(PDK_ROOT)/ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice $@
+
+# the sequencer's logic for d_cosim in the sleep bench
+cosim: build/rtl/ps_pmseq_cosim.vvp
+
+build/rtl/ps_pmseq_cosim.vvp: rtl/ps_pmseq_cosim.sv rtl/ps_pmseq.sv
+	@mkdir -p build/rtl
+	iverilog -g2012 -o $@ $^
+
 macro: netlists
 	signoff sim $(CONFIG) macro --corner tt
+
+# power-down release time against the clock rise at the slow corners, by
+# bisection over runs of the wake-up bench with the sequencer co-simulated,
+# outside CI: make -j2 twake; every run is listed in build/twake/CORNER.txt
+TWAKE_CORNERS := ss sf
+
+.PHONY: twake $(TWAKE_CORNERS:%=twake/%)
+
+twake: $(TWAKE_CORNERS:%=twake/%)
+	@cat $(TWAKE_CORNERS:%=build/twake/%.txt)
+
+$(TWAKE_CORNERS:%=twake/%): twake/%: netlists layout flow cosim
+	tclsh tools/twake.tcl $* build/twake
+
+# long records on the model at tt, outside CI; counts and failures in
+# build/model_records/records.log
+model-records: netlists layout
+	signoff sim $(CONFIG) model --corner tt --out build/model_records/bench
+	tclsh tools/model_records.tcl build/model_records/bench/spec/model/tt build/model_records
 
 # shortest benches at the crossings of the ranges that no corner covers,
 # outside CI: make -j3 crossings
@@ -82,7 +156,7 @@ tcltest:
 	tclsh tests/all.tcl
 
 # the configurations run side by side; each log is printed whole when all are done
-signoff: netlists layout
+signoff: netlists layout flow cosim
 	@mkdir -p build/logs; pids=(); logs=(); \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
@@ -93,7 +167,7 @@ signoff: netlists layout
 	for log in "$${logs[@]}"; do echo "== $$log"; cat $$log; done; \
 	exit $$status
 
-test: netlists layout kitrules tcltest signoff
+test: netlists layout flow cosim kitrules tcltest signoff
 
 clean:
 	rm -rf build

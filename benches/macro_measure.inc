@@ -39,9 +39,11 @@ end
 meas tran i_reads avg i(vvdd) from=30n to=70n
 meas tran vddp_low min v(xcore.vddp) from=10n to=100n
 
-* bitline slope of the read at 30 ns, interpolated between samples; a
-* wordline that never rises takes the last sample, so that the errors
-* above are still printed
+* bitline fall of the read at 30 ns on the side that falls: t_half from the
+* wordline's 50 % point to vdd/2, and the slope between 10 mV and 110 mV
+* below the level at the wordline's 10 % point. Each crossing is interpolated between
+* samples; one that never comes takes the end of the high phase, so that a
+* wordline or bitline that does not move still prints every figure.
 let sample = vector(length(time))
 let last = length(time) - 1
 let up = (v(xcore.wl0) gt vth) * (time ge 20n)
@@ -49,22 +51,45 @@ let i1 = vecmin(up * sample + (1 - up) * last)
 let i0 = i1 - 1
 let step_up = v(xcore.wl0)[i1] - v(xcore.wl0)[i0]
 let t_wl0 = time[i0] + (vth - v(xcore.wl0)[i0]) * (time[i1] - time[i0]) / (step_up + (step_up eq 0))
-let t_before = t_wl0 + 0.45n
-let after = time ge t_before
-let i1 = vecmin(after * sample + (1 - after) * last)
+let t_end = 35n
+let low_side = v(xcore.blb0) - (v(xcore.blb0) gt v(xcore.bl0)) * (v(xcore.blb0) - v(xcore.bl0))
+let up = (v(xcore.wl0) gt 0.1 * vsupply) * (time ge 20n)
+let i1 = vecmin(up * sample + (1 - up) * last)
 let i0 = i1 - 1
-let blb_before = v(xcore.blb0)[i0] + (t_before - time[i0]) * (v(xcore.blb0)[i1] - v(xcore.blb0)[i0]) / (time[i1] - time[i0])
-let t_after = t_wl0 + 0.55n
-let after = time ge t_after
-let i1 = vecmin(after * sample + (1 - after) * last)
-let i0 = i1 - 1
-let blb_after = v(xcore.blb0)[i0] + (t_after - time[i0]) * (v(xcore.blb0)[i1] - v(xcore.blb0)[i0]) / (time[i1] - time[i0])
+let step_up = v(xcore.wl0)[i1] - v(xcore.wl0)[i0]
+let t_wl10 = time[i0] + (0.1 * vsupply - v(xcore.wl0)[i0]) * (time[i1] - time[i0]) / (step_up + (step_up eq 0))
+let v_start = low_side[i0] + (t_wl10 - time[i0]) * (low_side[i1] - low_side[i0]) / (time[i1] - time[i0])
+
+let level = vth
+let below = (low_side lt level) * (time gt t_wl0) * (time le t_end)
+let j1 = vecmin(below * sample + (1 - below) * last)
+let j0 = j1 - 1
+let step_down = low_side[j0] - low_side[j1]
+let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
+let t_at_half = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * t_end
+
+let level = v_start - 0.01
+let below = (low_side lt level) * (time gt t_wl10) * (time le t_end)
+let j1 = vecmin(below * sample + (1 - below) * last)
+let j0 = j1 - 1
+let step_down = low_side[j0] - low_side[j1]
+let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
+let t_first = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * t_end
+
+let level = v_start - 0.11
+let below = (low_side lt level) * (time gt t_wl10) * (time le t_end)
+let j1 = vecmin(below * sample + (1 - below) * last)
+let j0 = j1 - 1
+let step_down = low_side[j0] - low_side[j1]
+let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
+let t_second = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * (t_end + 1)
 
 let split_mv = split * 1000
 let t_access_ns = access * 1e9
 let t_sae_q_ns = sae_to_q * 1e9
 let p_active_uw = -i_reads * vsupply * 1e6
 let vddp_min_mv = vddp_low * 1000
-let bl_slope_mv_ns = (blb_after - blb_before) / 0.1n * 1e-6
-print errors split_mv t_access_ns t_sae_q_ns p_active_uw vddp_min_mv bl_slope_mv_ns
+let t_half_ns = (t_at_half - t_wl0) * 1e9
+let slope_mv_ns = -100 / ((t_second - t_first) * 1e9)
+print errors split_mv t_access_ns t_sae_q_ns p_active_uw vddp_min_mv t_half_ns slope_mv_ns
 .endc

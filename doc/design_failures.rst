@@ -182,8 +182,12 @@ The first circuit fault planted for function_typical fed the precharge gate
 of ps_phase CLK where it needs CLK_N. The macro run at tt read every word
 right (0 wrong bits; read power 418 uW against 354 uW, bitline slope
 -13 mV/ns against -706 mV/ns at tt 1.08 V), so function_typical does not see
-it. It stays planted, as a listed miss in signoff/pending, beside the fault
-that the row does catch (the wordline enable taking CLAMP for CLAMP_N).
+it. It stayed planted, as a listed miss, until the macro bench took the
+bitline's fall where it moves. The own row bitline_fall (wordline 50 % to
+the falling bitline at vdd/2, at most 0.3 ns at tt) now holds it: the
+patched macro reads 0.691 ns against 0.192 ns clean (ngspice at tt on the
+run deck of signoff sim of the macro bench, with the patched ps_phase
+netlisted into it).
 
 Sleep bench probes after extraction
 -----------------------------------

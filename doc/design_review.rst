@@ -48,7 +48,8 @@ Review of the plan
      - SAE is a pulse of about 1.5 ns and the isolation reopens while the
        precharge is on.
      - macro bench alternating reads; sleep bench prints the amplifier
-       inputs at the wake edge; model_split (not built yet).
+       inputs at the wake edge; the model takes its resolve time from runs of
+       the slice.
    * - DR4
      - Nothing times the release of power-down within the low phase, and
        delays written only in RTL vanish in synthesis.
@@ -56,17 +57,16 @@ Review of the plan
      - The release has a setup time t_wake to the rising edge, stated in the
        datasheet from the slow corners; HDR_OFF follows PD at once and CLAMP
        falls after the header is closed.
-     - sleep bench wake case, release at the clock fall + 0.2 ns, at every
-       corner (wake_read). The t_wake sweep target and ps_pmseq are not
-       built yet.
+     - sleep bench, release at R' - t_wake with ps_pmseq co-simulated, at
+       every corner (wake_read); make twake at ss and sf (datasheet).
    * - DR5
      - Sequencer flops that keep clocking in power-down draw about 3 uA each
        at ff, which a co-simulated model does not show.
      - serious
      - ps_pmseq stops its own clock; powerdown_current counts it in kit
        standard-cell transistors.
-     - Not built yet: ps_pmseq does not exist, and the sleep bench covers
-       ps_core alone.
+     - powerdown_current, with the routed ps_pmseq in kit standard-cell
+       transistors and CLK running over twenty periods.
    * - DR6
      - CLAMP forcing Q to 0 erases the last word, and an entry without an
        idle cycle cuts an access.
@@ -74,7 +74,7 @@ Review of the plan
      - Q is held by an always-on latch (ps_qhold) closed while HOLD is high;
        HOLD is set by CLAMP.
      - sleep bench entry run (Q checked before and after CLAMP and HDR_OFF
-       rise), own row entry_blocks_access; seq_sim not built yet.
+       rise), own row entry_blocks_access; seq_sim.
    * - DR7
      - A sleep bench that waits for VDDP to collapse runs for milliseconds at
        ss, and a short power-down tests a live rail.
@@ -115,13 +115,14 @@ Review of the plan
      - A reset while asleep with CLK high drops CLAMP and HDR_OFF together.
      - minor
      - Reset goes to asleep; only the ordered exit leaves it.
-     - Not built yet (ps_pmseq, seq_sim).
+     - seq_sim: the reset test and the self-check of ps_pmseq
+       (sequencer_reset, sequencer_bench).
    * - m6
      - Bridges at 1.0 V with 1 ns edges leave the header partly on at ff.
      - minor
      - Levels from vdd; the sequencer's output cells in transistors.
-     - Not built yet (ps_pmseq); the benches drive HDR_OFF and CLAMP from
-       vdd through 1 kOhm with 100 ps edges.
+     - sleep bench: d_cosim bridges with levels from vdd and 60 ps edges
+       into kit inverters in transistors (wake_read, powerdown_current).
    * - m7
      - A pass-gate latch input lets a pin held high feed the collapsed VDDP.
      - minor
@@ -142,8 +143,9 @@ Review of the plan
      - With the split near full swing, model_split cannot see a factor of 2
        in cell current or bitline capacitance.
      - minor
-     - The model also prints the bitline slope 0.5 ns after WL rise.
-     - macro bench prints bl_slope_mv_ns; the model is not built yet.
+     - The macro bench and the model both take the bitline's fall where it
+       moves (W4 below).
+     - bitline_fall; the model's t_half and slope rows.
    * - m11
      - An SR latch on the StrongARM outputs loads them by its state, so each
        decision leans on the one before.
@@ -156,8 +158,8 @@ Second review of the plan
 -------------------------
 
 A second reading of the plan and the specification found five more cases. Each
-was checked by the shortest run that could show it, or is held for the part
-that is not built yet.
+was checked by the shortest run that could show it, or was held for a part
+built later.
 
 .. list-table::
    :header-rows: 1
@@ -179,10 +181,11 @@ that is not built yet.
        its output ACCESS is a third input of WLEN in ps_phase. PD stops the
        next access but not SAE, so CLAMP can follow the rise R, then
        HDR_OFF. This changes the ports of ps_core and ps_phase.
-     - sleep bench entry run: PD at 12 ns, CLAMP at 20.3 ns, HDR_OFF at
-       21 ns, with a write to word 10 presented at 20 and 30 ns; Q, every
-       cell and the wordline are checked in the own row entry_blocks_access
-       at every corner. The sequencer's own timing is not built yet.
+     - sleep bench entry, with ps_pmseq co-simulated: PD in the low phase
+       before R, CLAMP from R and HDR_OFF from the fall after it, with a
+       write to word 10 presented at R and R + 10 ns; Q, every cell and the
+       wordline are checked in the own row entry_blocks_access at every
+       corner.
    * - R2
      - A decoder that maps two addresses to one row passes every row, since
        only words 0 and 15 are accessed.
@@ -196,7 +199,8 @@ that is not built yet.
      - serious
      - powerdown_current is to simulate the whole routed ps_pmseq in kit
        standard-cell transistors on VDD, with CLK running.
-     - Not built yet: ps_pmseq does not exist; the rule is in its open item.
+     - powerdown_current: the sleep bench adds the supply of the routed
+       ps_pmseq in transistors to ps_core's.
    * - R4
      - At wake-up the Q hold latch opens with CLAMP and shows the power-up
        word of the SR latch until the wake read resolves.
@@ -217,7 +221,8 @@ that is not built yet.
      - The release of RST_N with PD low is to act as a PD release, with the
        same CLK-low and t_wake condition; reset is to be tested with PD low
        and high.
-     - Not built yet: ps_pmseq does not exist; the rule is in its open item.
+     - seq_sim: reset released with PD low and with PD high, in the reset
+       test and the self-check (sequencer_reset, sequencer_bench).
 
 Review of the first landing
 ---------------------------
@@ -301,3 +306,108 @@ wherever the slice is in it.
      - the fault check of the whole run: wlen_clamp_polarity fails
        function_typical (72 wrong bits at tt) and inp_stub fails
        offset_nominal; precharge_clk is a listed miss.
+
+Review of the sequencer, the model and the datasheet
+----------------------------------------------------
+
+A review of the plan for the last parts found the cases below. Figures named
+"signoff sim" come from that command on one bench at tt on this revision,
+with the extracted slice wherever the slice is in the bench.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - W4
+     - The macro bench took the bitline slope 0.5 ns after the wordline
+       rises, when BLB0 has already fallen from 1.2 V to 46 mV at tt, and
+       the split at SAE is near full swing, so model_split cannot see a
+       factor of 2 in cell current or bitline capacitance.
+     - serious
+     - The macro bench takes t_half (wordline 50 % to the falling bitline
+       at vdd/2) and the slope between 10 mV and 110 mV below the level at
+       the wordline's 50 % point, on whichever bitline falls: 0.192 ns and
+       -2312 mV/ns at tt (signoff sim of the macro bench). The model
+       prints the same two figures.
+     - Own row bitline_fall (t_half at most 0.3 ns at tt); own rows of the
+       model's t_half and slope within 10 % of its transistor column.
+   * - W5
+     - The amplifier inputs lose their common mode while the StrongARM
+       resolves, so an ideal comparator in the model misreads the resolve
+       time.
+     - minor
+     - The model takes its resolve time and offset from runs of the slice.
+       The datasheet shows the waveform.
+     - model bench; datasheet, read waveform.
+   * - T1
+     - A clock gate cell on CLK draws about 1.3 uA at 100 MHz while asleep,
+       on top of ps_core's leakage.
+     - serious
+     - CLK drives one pin of ps_pmseq, a plain AND gate whose enable
+       changes only while CLK is low; the flow buffers no port, and the
+       clock tree starts after the gate. The routed netlist has CLK on
+       exactly one pin (seq_flow prints it).
+     - powerdown_current with the routed ps_pmseq in transistors and CLK
+       running over twenty periods; the sequencer draws 5.9 nA of the
+       0.033 uA at tt (signoff sim of the sleep bench).
+   * - T2
+     - A minimum output cell of the flow takes about 1.2 ns into the
+       header's gate at ss, against 0.3 ns for the 1 kOhm source of the
+       earlier sleep bench, so t_wake must be measured on the product.
+     - serious
+     - The flow sizes HDR_OFF for 0.35 pF and CLAMP for 0.05 pF (buf_8 and
+       inv_1 in the routed netlist). The sleep bench releases PD at
+       R' - t_wake with the sequencer co-simulated; make twake sweeps
+       t_wake at ss and sf.
+     - wake_read at five corners; make twake (datasheet).
+   * - T3
+     - A power-down current with CLK running for a long time at five
+       corners would take most of CI's time.
+     - serious
+     - The sleep bench is one run: it settles the power-down state with CLK
+       stopped for 1 us in long steps, averages the supply current over
+       twenty clock periods, then wakes and enters power-down again. The
+       whole run stays within the 30 minutes of CI (README).
+     - sleep bench run time in the README.
+   * - T4
+     - A planted fault that moves a model figure moves the model and the
+       transistors together, so model agreement cannot catch it.
+     - serious
+     - The fault wldrv_pullup_length draws the wordline driver's pull-up
+       1.3 um long. It sits in ps_wldrv, which stays schematic and enters
+       the model's row-path run, and bitline_fall catches it at tt: 0.445
+       ns against 0.192 ns (ngspice at tt on the run deck of the macro
+       bench with the patched cell).
+     - bitline_fall; the fault check of the whole run.
+   * - S1
+     - The header flop of the first ps_pmseq had a clear and no set, so a
+       power-up reset released with PD high and no CLK fall left HDR_OFF
+       unknown (252 unknown samples in the reset test).
+     - serious
+     - The header flop is the kit's set-reset flop, placed by name under
+       synthesis, with set on RST_N and clear on a legal release.
+     - sequencer_reset, with power-ups with the clock stopped and PD high.
+   * - m14
+     - seq_sim has no corners and benches share no results, so rules of the
+       model that hang on analog figures cannot take them from another run.
+     - minor
+     - seq_sim makes its own block runs at tt where the model's power-mode
+       rules need them.
+     - sequencer_bench.
+   * - m15
+     - An output made as asleep AND PD pulses when PD rises again just after
+       R', which zero-delay Icarus cannot show.
+     - minor
+     - CLAMP comes from one flop (inverted), HDR_OFF from one flop whose
+       clear is the release itself.
+     - seq_sim self-check (no output pulse, PD near every clock edge).
+   * - m16
+     - PD needs a setup and hold to the clock rise like A, WE and D.
+     - minor
+     - The datasheet gives them from sweeps at ss and ff.
+     - make timing (datasheet).

@@ -28,10 +28,11 @@ proc pwl {points} {
 }
 
 # options: valid {cycle bit time}, split {cycle bit mV}, wrong {cycle bit}, wordline on or off,
-# omit {node}, sae_delay ns, vref volts
+# omit {node}, sae_delay ns, vref volts, ramp ns of the bitline fall, side that falls in cycle 3
+# (complement, as word 0x5555 stores it, or true)
 proc deck {path args} {
     global vdd words reads measure
-    set options [dict merge {valid {} split {} wrong {} omit {} sae_delay 5.4 vref 1.2 wordline on} $args]
+    set options [dict merge {valid {} split {} wrong {} omit {} sae_delay 5.4 vref 1.2 wordline on ramp 1.2 side complement} $args]
     set lines [list "known-answer deck of the macro measurement"]
     lappend lines "vvdd vdd 0 $vdd" "rload vdd 0 6k"
     lappend lines "vref vref 0 [dict get $options vref]" "rref vref 0 1meg"
@@ -85,10 +86,14 @@ proc deck {path args} {
                 if {$key eq "$k $b"} { set split $value }
             }
             set bottom [expr {$vdd - $split / 1000.0}]
-            set ramp [list [expr {$rise + 0.3}] $vdd [expr {$rise + 1.5}] $bottom \
+            set ramp [list [expr {$rise + 0.3}] $vdd [expr {$rise + 0.3 + [dict get $options ramp]}] $bottom \
                 [expr {$rise + 7.0}] $bottom [expr {$rise + 7.1}] $vdd]
             set flat [list [expr {$rise + 0.3}] $vdd [expr {$rise + 7.1}] $vdd]
-            if {[bit [lindex $words $k] $b]} {
+            set falls [bit [lindex $words $k] $b]
+            if {$k == 2 && $b == 0 && [dict get $options side] eq "true"} {
+                set falls 0
+            }
+            if {$falls} {
                 lappend complement {*}$ramp
                 lappend true {*}$flat
             } else {
@@ -161,12 +166,28 @@ test macro-2.3 {split of a write cycle is left out} -body {
     near [dict get [measure split {{1 6} 150}] split_mv] 1000 5
 } -result 1
 
-test macro-3.1 {supply power, bitline slope and lowest vddp} -body {
+test macro-3.1 {supply power, bitline fall and lowest vddp} -body {
     set figures [measure]
     list [near [dict get $figures p_active_uw] 240 2] \
-        [near [dict get $figures bl_slope_mv_ns] -1000 20] \
+        [near [dict get $figures slope_mv_ns] -1000 20] \
+        [near [dict get $figures t_half_ns] 0.6 0.02] \
         [near [dict get $figures vddp_min_mv] 1100 2]
-} -result {1 1 1}
+} -result {1 1 1 1}
+
+test macro-3.3 {a bitline fall twice as slow halves the slope and doubles t_half} -body {
+    set figures [measure ramp 2.4]
+    list [near [dict get $figures slope_mv_ns] -500 10] [near [dict get $figures t_half_ns] 1.2 0.02]
+} -result {1 1}
+
+test macro-3.4 {the true bitline falling is measured the same way} -body {
+    set figures [measure side true]
+    list [near [dict get $figures slope_mv_ns] -1000 20] [near [dict get $figures t_half_ns] 0.6 0.02]
+} -result {1 1}
+
+test macro-3.5 {a bitline that never falls gives the end of the phase and no slope} -body {
+    set figures [measure split {{2 0} 0}]
+    list [near [dict get $figures t_half_ns] 4.7 0.02] [expr {abs([dict get $figures slope_mv_ns]) < 1e-3}]
+} -result {1 1}
 
 test macro-3.2 {a wordline that never rises still prints the errors} -body {
     set figures [measure wrong {{2 0} 1} wordline off]

@@ -1,5 +1,5 @@
 .control
-save v(vref) i(vvdd) v(xcore.vddp) v(xcore.sae) v(xcore.wl5) v(xcore.wl9) v(xcore.wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(vref) i(vvdd) i(vvdd_seq) v(clamp) v(hdr_off) v(clamp_routed) v(hdr_off_routed) v(xcore.vddp) v(xcore.xcol0.xsense_inp) v(xcore.xcol0.xsense_inn) v(xcore.sae) v(xcore.wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xcore.bl0) v(xcore.blb0)
 + v(xcore.xarray.xc0_0.q) v(xcore.xarray.xc0_1.q) v(xcore.xarray.xc0_2.q) v(xcore.xarray.xc0_3.q) v(xcore.xarray.xc0_4.q) v(xcore.xarray.xc0_5.q) v(xcore.xarray.xc0_6.q) v(xcore.xarray.xc0_7.q) v(xcore.xarray.xc0_8.q) v(xcore.xarray.xc0_9.q) v(xcore.xarray.xc0_10.q) v(xcore.xarray.xc0_11.q) v(xcore.xarray.xc0_12.q) v(xcore.xarray.xc0_13.q) v(xcore.xarray.xc0_14.q) v(xcore.xarray.xc0_15.q)
 + v(xcore.xarray.xc1_0.q) v(xcore.xarray.xc1_1.q) v(xcore.xarray.xc1_2.q) v(xcore.xarray.xc1_3.q) v(xcore.xarray.xc1_4.q) v(xcore.xarray.xc1_5.q) v(xcore.xarray.xc1_6.q) v(xcore.xarray.xc1_7.q) v(xcore.xarray.xc1_8.q) v(xcore.xarray.xc1_9.q) v(xcore.xarray.xc1_10.q) v(xcore.xarray.xc1_11.q) v(xcore.xarray.xc1_12.q) v(xcore.xarray.xc1_13.q) v(xcore.xarray.xc1_14.q) v(xcore.xarray.xc1_15.q)
@@ -18,129 +18,100 @@ save v(vref) i(vvdd) v(xcore.vddp) v(xcore.sae) v(xcore.wl5) v(xcore.wl9) v(xcor
 + v(xcore.xarray.xc14_0.q) v(xcore.xarray.xc14_1.q) v(xcore.xarray.xc14_2.q) v(xcore.xarray.xc14_3.q) v(xcore.xarray.xc14_4.q) v(xcore.xarray.xc14_5.q) v(xcore.xarray.xc14_6.q) v(xcore.xarray.xc14_7.q) v(xcore.xarray.xc14_8.q) v(xcore.xarray.xc14_9.q) v(xcore.xarray.xc14_10.q) v(xcore.xarray.xc14_11.q) v(xcore.xarray.xc14_12.q) v(xcore.xarray.xc14_13.q) v(xcore.xarray.xc14_14.q) v(xcore.xarray.xc14_15.q)
 + v(xcore.xarray.xc15_0.q) v(xcore.xarray.xc15_1.q) v(xcore.xarray.xc15_2.q) v(xcore.xarray.xc15_3.q) v(xcore.xarray.xc15_4.q) v(xcore.xarray.xc15_5.q) v(xcore.xarray.xc15_6.q) v(xcore.xarray.xc15_7.q) v(xcore.xarray.xc15_8.q) v(xcore.xarray.xc15_9.q) v(xcore.xarray.xc15_10.q) v(xcore.xarray.xc15_11.q) v(xcore.xarray.xc15_12.q) v(xcore.xarray.xc15_13.q) v(xcore.xarray.xc15_14.q) v(xcore.xarray.xc15_15.q)
 
-* entry: word 5 is read at 10 ns and PD rises at 12 ns; CLAMP follows the
-* rise at 20 ns and HDR_OFF comes 0.7 ns later, while a write of 0x0f0f to
-* word 10 is presented at 20 ns and 30 ns and must not happen
-tran 50p 32n 0 100p
+* the run: asleep from 16 ns, clock train from 1 us, wake-up rise R' at
+* 1210 ns with word 11, a read of word 5 at R' + 10 ns, PD again before
+* R' + 20 ns, and a write to word 10 presented at R' + 20 and R' + 30 ns
+tran 50p 1252n 0 2n
 let vth = v(vref)[0] / 2
+let sample = vector(length(time))
 let last = length(time) - 1
-let flips = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let cell = v(xcore.xarray.xc{$r}_{$c}.q)
-    let flips = flips + abs((cell[0] gt vth) - (cell[last] gt vth))
-  end
-end
-let q_wrong = 0
-let read_window = (time ge 19.5n) * (time le 19.9n)
-let held_window = (time ge 31.5n) * (time le 32n)
-foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
-  let wrong = abs((v(q$b) gt vth) - bit)
-  let q_wrong = q_wrong + vecmax(wrong * read_window) + vecmax(wrong * held_window)
-end
-let clamped = (time ge 15n)
-let wl_peak = vecmax(v(xcore.wl10) * clamped)
-let entry_flips = flips
-let entry_q_wrong = q_wrong
-let entry_wl_peak_mv = wl_peak * 1000
-let entry_ok = (flips eq 0) * (q_wrong eq 0) * (wl_peak lt vth / 2)
-print entry_ok entry_flips entry_q_wrong entry_wl_peak_mv
 
-* wake: from the collapsed state, PD released at the clock fall + 0.2 ns,
-* HDR_OFF falls with it and CLAMP 0.5 ns later; word 9 is read at 20 ns, and Q
-* must keep the earlier word until the clock fall at 25 ns
-alterparam collapsed=1
-alterparam t_pd=15.2n
-alterparam pd_first=1
-alterparam pd_second=0
-alterparam t_hdr=15.2n
-alterparam t_clamp=15.7n
-alterparam hdr_first=1
-alterparam hdr_second=0
-alterparam clamp_first=1
-alterparam clamp_second=0
-alterparam a0_first=1
-alterparam a1_first=0
-alterparam a2_first=0
-alterparam a3_first=1
-alterparam a0_second=1
-alterparam a1_second=0
-alterparam a2_second=0
-alterparam a3_second=1
-alterparam we_first=0
-alterparam we_second=0
-reset
-tran 50p 30n 0 100p
-let vth = v(vref)[0] / 2
-let last = length(time) - 1
-let flips = 0
+* cell states at the start, at the end of power-down, after the wake-up
+* read and at the end
+let after_sleep = time ge 1200n
+let at_sleep_end = vecmin(after_sleep * sample + (1 - after_sleep) * last)
+let after_wake = time ge 1220n
+let at_wake_end = vecmin(after_wake * sample + (1 - after_wake) * last)
+let sleep_flips = 0
+let wake_flips = 0
+let entry_flips = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let cell = v(xcore.xarray.xc{$r}_{$c}.q)
-    let flips = flips + abs((cell[0] gt vth) - (cell[last] gt vth))
+    let cell = v(xcore.xarray.xc{$r}_{$c}.q) gt vth
+    let sleep_flips = sleep_flips + abs(cell[0] - cell[at_sleep_end])
+    let wake_flips = wake_flips + abs(cell[at_sleep_end] - cell[at_wake_end])
+    let entry_flips = entry_flips + abs(cell[at_wake_end] - cell[last])
   end
 end
+
+* power-down current over the twenty clock periods
+meas tran i_core avg i(vvdd) from=1000n to=1200n
+meas tran i_sequencer avg i(vvdd_seq) from=1000n to=1200n
+meas tran vddp_settled find v(xcore.vddp) at=1200n
+let i_pd_ua = -(i_core + i_sequencer) * 1e6
+let i_sequencer_na = -i_sequencer * 1e9
+let vddp_pd_mv = vddp_settled * 1000
+let retained = sleep_flips eq 0
+print i_pd_ua i_sequencer_na vddp_pd_mv retained sleep_flips
+
+* wake-up: Q keeps 0x0f0f until the clock fall at R' + 5 ns, then shows
+* word 11 (0xe1e1)
+let kept_window = (time ge 1n) * (time le 1215n)
+let read_window = (time ge 1217.5n) * (time le 1219.9n)
 let q_wrong = 0
 let q_lost = 0
-let read_window = (time ge 29.5n) * (time le 30n)
-let kept_window = (time ge 1n) * (time le 25n)
 foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  let bit = floor(50115 / 2^$b) - 2 * floor(50115 / 2^($b + 1))
-  let wrong = abs((v(q$b) gt vth) - bit)
-  let q_wrong = q_wrong + vecmax(wrong * read_window)
+  let bit = floor(57825 / 2^$b) - 2 * floor(57825 / 2^($b + 1))
+  let q_wrong = q_wrong + vecmax(abs((v(q$b) gt vth) - bit) * read_window)
   let old_bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
   let q_lost = q_lost + vecmax(abs((v(q$b) gt vth) - old_bit) * kept_window)
 end
-meas tran vddp_wake find v(xcore.vddp) at=20n
-meas tran bl_wake find v(xcore.bl0) at=20n
-meas tran sa_in_wake find v(xcore.xcol0.xsense_inp) at=20n
-meas tran sa_inb_wake find v(xcore.xcol0.xsense_inn) at=20n
-let wake_flips = flips
+meas tran vddp_wake find v(xcore.vddp) at=1210n
+meas tran bl_wake find v(xcore.bl0) at=1210n
+meas tran sa_in_wake find v(xcore.xcol0.xsense_inp) at=1210n
+meas tran sa_inb_wake find v(xcore.xcol0.xsense_inn) at=1210n
 let wake_q_wrong = q_wrong
 let vddp_wake_mv = vddp_wake * 1000
 let bl_wake_mv = bl_wake * 1000
 let sa_in_wake_mv = sa_in_wake * 1000
 let sa_inb_wake_mv = sa_inb_wake * 1000
-let wake_ok = (flips eq 0) * (q_wrong eq 0)
+let wake_ok = (wake_flips eq 0) * (q_wrong eq 0)
 let q_held = q_lost eq 0
 print wake_ok q_held wake_flips wake_q_wrong vddp_wake_mv bl_wake_mv sa_in_wake_mv sa_inb_wake_mv
 
-* power-down current: collapsed and settled, clock stopped, eleven input pins high
-alterparam clock_on=0
-alterparam pd_first=1
-alterparam pd_second=1
-alterparam hdr_first=1
-alterparam clamp_first=1
-alterparam t_hdr=2u
-alterparam t_clamp=2u
-alterparam hdr_second=1
-alterparam clamp_second=1
-alterparam a0_first=0
-alterparam a1_first=1
-alterparam a2_first=0
-alterparam a3_first=1
-alterparam a0_second=0
-alterparam a1_second=1
-alterparam a2_second=0
-alterparam a3_second=1
-alterparam we_first=1
-alterparam we_second=1
-reset
-tran 1n 1u 0 5n
-let vth = v(vref)[0] / 2
-let last = length(time) - 1
-let flips = 0
-foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-  foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let cell = v(xcore.xarray.xc{$r}_{$c}.q)
-    let flips = flips + abs((cell[0] gt vth) - (cell[last] gt vth))
-  end
+* entry: word 5 (0x0f0f) read at R' + 10 ns stays on Q to the end, no
+* wordline rises after PD is taken and no cell changes
+let read_window = (time ge 1227.5n) * (time le 1229.9n)
+let held_window = (time ge 1249.5n) * (time le 1252n)
+let q_wrong = 0
+foreach b 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
+  let bit = floor(3855 / 2^$b) - 2 * floor(3855 / 2^($b + 1))
+  let wrong = abs((v(q$b) gt vth) - bit)
+  let q_wrong = q_wrong + vecmax(wrong * read_window) + vecmax(wrong * held_window)
 end
-meas tran i_settled avg i(vvdd) from=0.5u to=1u
-meas tran vddp_settled find v(xcore.vddp) at=1u
-let i_pd_ua = -i_settled * 1e6
-let vddp_pd_mv = vddp_settled * 1000
-let retained = flips eq 0
-print i_pd_ua vddp_pd_mv retained
+let blocked = time ge 1225n
+let wl_peak = vecmax(v(xcore.wl10) * blocked)
+let entry_q_wrong = q_wrong
+let entry_wl_peak_mv = wl_peak * 1000
+let entry_ok = (entry_flips eq 0) * (q_wrong eq 0) * (wl_peak lt vth / 2)
+print entry_ok entry_flips entry_q_wrong entry_wl_peak_mv
+
+* the routed sequencer in transistors against its logic in Icarus: asleep
+* at the end of power-down, header closed after the release, both released
+* after R', both asleep again at the end
+compose checks values 1200n 1209.5n 1211n 1251n
+let routed_wrong = 0
+foreach k 0 1 2 3
+  let after_check = time ge checks[$k]
+  let i1 = vecmin(after_check * sample + (1 - after_check) * last)
+  let i0 = i1 - 1
+  let share = (checks[$k] - time[i0]) / (time[i1] - time[i0])
+  let at_clamp = v(clamp)[i0] + share * (v(clamp)[i1] - v(clamp)[i0])
+  let at_clamp_copy = v(clamp_routed)[i0] + share * (v(clamp_routed)[i1] - v(clamp_routed)[i0])
+  let at_hdr = v(hdr_off)[i0] + share * (v(hdr_off)[i1] - v(hdr_off)[i0])
+  let at_hdr_copy = v(hdr_off_routed)[i0] + share * (v(hdr_off_routed)[i1] - v(hdr_off_routed)[i0])
+  let routed_wrong = routed_wrong + abs((at_clamp gt vth) - (at_clamp_copy gt vth))
+  let routed_wrong = routed_wrong + abs((at_hdr gt vth) - (at_hdr_copy gt vth))
+end
+print routed_wrong
 .endc

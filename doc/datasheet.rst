@@ -1,0 +1,420 @@
+periphsense datasheet
+=====================
+
+periphsense is a 16-word by 16-bit 6T SRAM macro on IHP SG13G2, built from
+1.2 V sg13_lv MOS only, for the sample buffer of a duty-cycled wearable
+biosignal hub. Each column is read by a StrongARM latch sense amplifier
+with an untrimmed input-referred offset of @@OFFSET_TT@@ mV sigma at tt. In
+power-down a PMOS header cuts the periphery rail VDDP while always-on NMOS
+wordline clamps on VDD keep the array's data, and the first read after
+wake-up returns the stored word with no dummy cycle. A power-mode sequencer
+in standard cells (ps_pmseq) orders the clamps and the header from a single
+power-down request.
+
+Every figure below names the run that made it and its view: "extracted"
+means that the column slice in the run is the Magic extraction of the drawn
+ps_colslice (wiring capacitance, no wiring resistance) and every other block
+is schematic; "schematic" means a run with no drawn block in it; "model"
+means the real-number SystemVerilog model. "Whole run" is `make test` of this
+revision (the sign-off run of CI).
+
+Block diagram
+-------------
+
+::
+
+   PD  RST_N  CLK  A[3:0]  WE  D[15:0]                              Q[15:0]
+    |    |     |     |      |    |                                    ^
+   +v----v-----v-+  +v------v----v------------------------------------+---+
+   | ps_pmseq    |  | ps_core                                            |
+   | kit cells   |  |  ps_inlatch x21, PD latch -> ACCESS   ps_qhold x16 |
+   | on VDD      |  |  ps_phase: WLEN, PRE_N, SAE, LE       (VDD)        |
+   |  CLAMP -----+->|  ps_rowdec, ps_wlclamp x16 (VDD)                   |
+   |  HDR_OFF ---+->|  ps_header VDD -> VDDP, 3 pF MIM on VDDP           |
+   +-------------+  |  ps_array 16 x 16 ps_bitcell (VDD)                 |
+                    |  ps_colslice x16: precharge, write driver,         |
+                    |  isolation + StrongARM + SR latch                  |
+                    +----------------------------------------------------+
+
+The periphery (latches, phases, decoders, column slices) is on VDDP. The
+array, the wordline clamps, the Q hold latches and ps_pmseq are on VDD.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 10 74
+
+   * - pin
+     - direction
+     - function
+   * - VDD, VSS
+     - supply
+     - 1.08 to 1.32 V, always on; 0 to 85 C
+   * - CLK
+     - in
+     - clock, 100 MHz at most, 50 % duty; an access starts at the rising edge
+   * - A[3:0]
+     - in
+     - word address, setup and hold to the CLK rise
+   * - WE
+     - in
+     - 1 writes D to the addressed word, setup and hold to the CLK rise
+   * - D[15:0]
+     - in
+     - write data, setup and hold to the CLK rise
+   * - Q[15:0]
+     - out
+     - the word read, or the word written (write-through); valid after the
+       CLK fall, held to the next one and through power-down
+   * - PD
+     - in
+     - power-down request, changed only while CLK is low
+   * - RST_N
+     - in
+     - asynchronous reset of ps_pmseq, active low; puts the macro asleep
+
+Inputs are expected through 1 kOhm with 100 ps edges and Q drives 10 fF in
+every testbench.
+
+Operation
+---------
+
+An access takes one clock period. At the CLK rise the input latches close,
+precharge stops and the addressed wordline rises. In a read, the cell
+discharges BL or BLB close to full swing while CLK is high. In a write, the
+write driver pulls one bitline to VSS. At the CLK fall the wordline falls
+and SAE rises as a pulse of about 1.5 ns: the PMOS isolation cuts the
+amplifier inputs from the bitlines, the StrongARM resolves into its SR
+latch, and Q follows through the hold latch. Precharge runs while CLK is
+low, and the isolation reopens when SAE falls, so the amplifier inputs
+precharge with the bitlines. SAE fires in writes too, so Q shows the word
+written.
+
+::
+
+   CLK    ____/''''''''''''''''''''\______________________/''''''
+   A,WE,D XXX| valid |XXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXXX| valid
+   WL     _____/''''''''''''''''''''\_______________________/''''
+   BL/BLB '''''\____________________/'''''''''''''''''''''''''\__
+   SAE    ____________________________/''''''''\_________________
+   Q      ==== previous word ============X== new word ===========
+              R                    R+5 ns                R+10 ns
+
+The amplifier inputs lose their common mode while the StrongARM resolves,
+because the floating gates of the 5 um by 0.5 um input pair follow the
+tail. The read below (extracted, `make plots`, run `signoff sim waveform
+--corner tt`, one column with its bitline load) shows them falling from
+1.2 V and 0.47 V to 0.46 V and 0.13 V during the decision and overshooting
+to 1.38 V when the isolation reopens. The sense amplifier's figures in the
+model are taken from runs of the slice, not from an ideal comparator.
+
+.. image:: read_waveform.png
+
+Power modes
+-----------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 30 48
+
+   * - event
+     - when
+     - what happens
+   * - PD rises
+     - while CLK is low, before the rise R
+     - ps_core's PD latch stops the access at R; the access before R
+       completes and stays on Q
+   * - CLAMP rises
+     - from R (ps_pmseq takes PD at R)
+     - the Q hold latches close, every wordline is clamped to VSS, the write
+       drivers are blocked
+   * - HDR_OFF rises
+     - at the CLK fall after R
+     - VDDP collapses; ps_pmseq stops its own clock
+   * - PD falls
+     - while CLK is low, at least t_wake before the rise R'
+     - HDR_OFF falls at once, VDDP and the bitlines recover
+   * - CLAMP falls
+     - at R' (clock to output of ps_pmseq)
+     - the access at R' is the wake-up read; Q keeps the held word until
+       its CLK fall
+   * - RST_N low
+     - at any time
+     - CLAMP and HDR_OFF rise at once (asleep); RST_N is released while CLK
+       is low, and a release with PD low acts as a PD release, with the same
+       t_wake
+
+::
+
+   CLK     _/''\__/''\__/''\__/''\____ stopped ____/''\__/''\__
+   PD      ____/''''''''''''''''''''''''''''''''\_______________
+   CLAMP   ________/'''''''''''''''''''''''''''''''''''\________
+   HDR_OFF ___________/'''''''''''''''''''''''''''\____________
+   VDDP    '''''''''''''\____ collapsed ________/''''''''''''''
+                   R                             |<t_wake>| R'
+
+ps_pmseq drives CLAMP and HDR_OFF each from one flop. CLK reaches one plain
+AND gate of the kit and nothing else, and that gate's enable changes only
+while CLK is low, so while asleep no flop or clock buffer switches on the
+raw clock. The header flop is the kit's set-reset flop: reset sets it, and a
+legal release (PD low with RST_N high) clears it at once, so HDR_OFF cannot
+pulse when PD rises again just after R'. The sequencer is taken through the
+kit's stock OpenROAD flow with the slow and fast Liberty corners and a 5 %
+derate, with 0.35 pF on HDR_OFF (the header's 150 um by 0.15 um gate) and
+0.05 pF on CLAMP.
+
+Timing
+------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 14 14 38
+
+   * - parameter
+     - value
+     - corner
+     - run and view
+   * - read access, CLK rise to Q valid
+     - @@ACCESS_SS@@ ns (limit 8 ns)
+     - ss 1.08 V, 0 C and 85 C
+     - whole run, macro bench, extracted
+   * - SAE to Q valid
+     - @@SAE_Q_TT@@ ns
+     - tt
+     - whole run, macro bench, extracted
+   * - wordline 50 % to bitline at vdd/2 (t_half)
+     - @@THALF_TT@@ ns
+     - tt
+     - whole run, macro bench, extracted
+   * - setup of A, WE, D to the CLK rise
+     - 152, 125, 137 ps
+     - ss (worst)
+     - `make timing`, schematic
+   * - hold of A, WE, D after the CLK rise
+     - 12, 16, 12 ps
+     - ff (worst)
+     - `make timing`, schematic
+   * - PD window
+     - from 0.5 ns after the CLK fall to 3.0 ns before the rise
+     - all
+     - the sequencer's constraints, met in the flow (setup slack
+       @@SETUP_SLACK@@ ns, hold slack @@HOLD_SLACK@@ ns at the slow and fast
+       corners with 5 % derate)
+   * - t_wake, PD release to the CLK rise R'
+     - 3.0 ns
+     - all
+     - wake_read at every corner, whole run, extracted, with ps_pmseq
+       co-simulated
+
+The setup and hold sweeps (`make timing`, run at ss and ff) search each pin
+class by bisection in eight steps of 3.9 ps, with both data edges, over the
+real latch, phase, decoder and write-enable path. A setup passes when the
+latch settles to the new value and the addressed wordline (or WEN) is up at
+the CLK fall with no other wordline above vdd/2; a hold passes when the old
+value stays. ps_core's own PD latch needs 176 ps of setup at ss and holds
+with -160 ps; the PD window above is wider because ps_pmseq takes PD at the
+same rise.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 21 21 21 21
+
+   * - corner
+     - A setup / hold (ps)
+     - WE setup / hold (ps)
+     - D setup / hold (ps)
+     - PD setup / hold (ps)
+   * - ss
+     - 152.3 / -27.3
+     - 125.0 / -23.4
+     - 136.7 / -27.3
+     - 175.8 / -70.3
+   * - ff
+     - 46.9 / 11.7
+     - 39.1 / 15.6
+     - 43.0 / 11.7
+     - 78.1 / -23.4
+
+t_wake comes from `make twake`, which sweeps the release time by bisection
+over runs of the wake-up bench at ss and sf, from the collapsed state, with
+ps_pmseq co-simulated in Icarus through d_cosim and its output stages in kit
+transistors (extracted). Every run is listed, failures too:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 14 43 43
+
+   * - corner
+     - right (release before R')
+     - wrong
+   * - ss
+     - 4.6, 2.4, 1.30 ns
+     - 1.1625, 1.025, 0.75, 0.2 ns
+   * - sf
+     - 4.6, 2.4, 1.3, 1.025, 0.8875 ns
+     - 0.75, 0.2 ns
+
+The read is right from 1.30 ns at ss and 0.89 ns at sf. The datasheet
+value of 3.0 ns keeps more than twice the slowest edge, and the sleep
+testbench releases PD at R' - 3.0 ns at all five corners.
+
+Power
+-----
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 20 40
+
+   * - figure
+     - value
+     - run and view
+   * - active power, tt, 100 MHz, reads alternating a checkerboard word and its inverse
+     - @@P_ACTIVE@@ uW (limit 600 uW)
+     - whole run, macro bench, extracted
+   * - the same, 100 / 50 / 25 / 10 MHz
+     - @@P_MODEL@@ uW
+     - model, `make model-records` (energy a read from the model's block
+       runs at tt; leakage left out)
+
+Power-down current, PD high and the sequencer asleep, averaged over twenty
+clock periods at 100 MHz after settling with the clock stopped, with the
+routed ps_pmseq in kit standard-cell transistors on VDD (whole run, sleep
+bench, extracted; the limit is 2 uA at ff 1.32 V 85 C):
+
+@@PD_TABLE@@
+
+Cell margins
+------------
+
+Read and write N-curves of the bitcell (schematic, whole run, 30 fixed-seed
+mismatch samples at each corner; the write curves take the wordline 80 mV
+below vdd, below the lowest VDDP of the macro). SVNM and SINM are the read
+voltage and current margins, WTV and WTI the write-trip voltage and current.
+The write margin is the BL voltage at which the cell flips with BL ramped
+down and the wordline 80 mV below vdd.
+
+@@CELL_TABLE@@
+
+.. image:: ncurves.png
+
+Sense amplifier offset
+----------------------
+
+The offset is untrimmed and input-referred, found by a nine-step search of
+the split that flips the decision (offset bench, extracted, whole run, 30
+fixed-seed samples at each corner, and one run with no mismatch):
+
+@@OFFSET_TABLE@@
+
+The histogram below has 100 samples at tt (`make plots`, run `signoff sim
+offset --corner tt --samples 100`, extracted): mean 0.07 mV, sigma 4.72 mV.
+
+.. image:: offset_histogram.png
+
+Input-referred noise
+--------------------
+
+ngspice has no periodic noise analysis and its devices are silent in a
+transient, so the figures below are an estimate from .noise. The StrongARM
+is biased at the operating point of its decision (SAE high, the isolated
+inputs 60 mV below vdd, outputs held at vdd, the input-pair drains at their
+mean level over the integration phase of a transient decision in the same
+deck), and the input-referred density is integrated from 1 kHz to 1/(2T),
+where T is the time from SAE at vdd/2 until the output common mode reaches
+vdd/2 (`make noise`, extracted slice).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 20 20 20 20
+
+   * - corner
+     - noise (uV rms)
+     - T (ps)
+     - bandwidth (GHz)
+     - density at 1 GHz (nV/rtHz)
+   * - tt
+     - 183.5
+     - 346.7
+     - 1.44
+     - 4.73
+   * - ss
+     - 150.3
+     - 562.9
+     - 0.89
+     - 4.79
+   * - ff
+     - 254.2
+     - 263.2
+     - 1.90
+     - 5.80
+   * - sf
+     - 156.7
+     - 486.6
+     - 1.03
+     - 4.70
+   * - fs
+     - 215.7
+     - 405.3
+     - 1.23
+     - 5.99
+
+The noise is at most 0.26 mV rms, small beside the offset sigma and far
+below the bitline split, so it sets no limit of the read.
+
+Model
+-----
+
+The real-number SystemVerilog model (model/ps_core_model.sv) integrates the
+bitline from a table of cell current against wordline and bitline voltage
+and the bitline capacitance, raises the wordline along the rise of the row
+path, takes the sense amplifier's resolve time and offset from runs of the
+slice, and charges VDDP through the header's resistance into the rail
+capacitance. Its power-mode rules give unknown data and a message for a
+wordline that rises while VDDP is below 95 % of vdd, a header opened while
+CLAMP is low, and a read before VDDP has recovered. Its parameters come from
+block runs that the model bench makes at the corner it runs at.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 34 22 22 22
+
+   * - figure, tt
+     - model
+     - one column in transistors
+     - error (limit 10 %)
+   * - bitline split at SAE
+     - @@M_SPLIT@@
+     - @@C_SPLIT@@
+     - @@E_SPLIT@@
+   * - t_half
+     - @@M_THALF@@
+     - @@C_THALF@@
+     - @@E_THALF@@
+   * - bitline slope over the first 100 mV
+     - @@M_SLOPE@@
+     - @@C_SLOPE@@
+     - @@E_SLOPE@@
+
+Long records on the model, outside CI (`make model-records`, parameters from
+the model bench at tt): @@RECORDS@@
+
+Layout
+------
+
+The column slice (precharge, write driver, sense amplifier with isolation
+and SR latch) is drawn in Magic from layout/ps_colslice.tcl, 9.6 by 20.6 um.
+Its input pair is common-centroid, two columns of two fingers, with dummy
+poly. It passes DRC and LVS in its own sign-off configuration, and every
+testbench of the macro simulates its extraction. The other blocks are not
+drawn.
+
+.. image:: ps_colslice.png
+
+Stability and start-up
+----------------------
+
+The macro has no feedback amplifier and no self-biased block: the StrongARM
+is an open-loop regenerative latch, and every other circuit is static CMOS
+logic or a switch. No stability or start-up row applies.
