@@ -147,7 +147,7 @@ crossings: $(CROSSING_RUNS)
 
 # a missed row must not stop the other runs, so each run records its exit
 # status and the summary above fails on it
-$(CROSSING_RUNS): crossing/%: netlists layout
+$(CROSSING_RUNS): crossing/%: netlists layout flow cosim
 	@mkdir -p build/crossings/$(*D)
 	signoff sim $(crossing_$(*D)) $(*F) --out build/crossings/$* -j 1 > build/crossings/$*.log 2>&1; \
 	  echo "exit $$?" >> build/crossings/$*.log

@@ -145,3 +145,52 @@ failure of the design:
 The deepest VDDP dip at the crossings is 67 mV, at ff_cold. The write-margin
 and write N-curve benches put the wordline 80 mV below vdd, so they stay
 below the lowest VDDP of the macro at every corner and crossing.
+
+Sleep bench with the sequencer
+------------------------------
+
+The sleep bench was rerun at the four crossings once ps_pmseq was in it
+(co-simulated, with its routed netlist in transistors beside it), the power-down
+current averaged over twenty clock periods and PD released 3.0 ns before the
+wake-up rise (``make -j4`` of the four crossing/CROSSING/sleep targets, outside
+CI). The table above keeps the earlier sleep figures, with PD released at the
+clock fall + 0.2 ns and HDR_OFF and CLAMP from sources.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure (limit)
+     - ff_low
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+   * - wake read, Q held, entry (1 each)
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+     - 1, 1, 1
+   * - power-down current (at most 2 uA)
+     - 1.174 uA
+     - 0.097 uA
+     - 0.0004 uA
+     - 1.419 uA
+   * - of which ps_pmseq
+     - 122 nA
+     - 9.2 nA
+     - 0.16 nA
+     - 151 nA
+   * - data retained (1)
+     - 1
+     - 1
+     - 1
+     - 1
+   * - VDDP, BL0 and amplifier inputs at the wake-up rise
+     - 1067, 1074, 1095 and 1081 mV
+     - 1321, 1321, 1321 and 1321 mV
+     - 1058, 955, 546 and 523 mV
+     - 1321, 1321, 1322 and 1322 mV
+
+Every row met its limit at every crossing. At ss_bcs the bitlines and the
+amplifier inputs are still charging at the wake-up rise, as at ss and fs in
+the whole run, and the wake-up read is right.

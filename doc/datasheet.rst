@@ -4,7 +4,9 @@ periphsense datasheet
 periphsense is a 16-word by 16-bit 6T SRAM macro on IHP SG13G2, built from
 1.2 V sg13_lv MOS only, for the sample buffer of a duty-cycled wearable
 biosignal hub. Each column is read by a StrongARM latch sense amplifier
-with an untrimmed input-referred offset of @@OFFSET_TT@@ mV sigma at tt. In
+whose untrimmed input-referred offset has a sigma of 5.0 mV at tt and 5.8 mV
+at ff, the worst corner (30 fixed-seed samples of the extracted slice in the
+whole run). In
 power-down a PMOS header cuts the periphery rail VDDP while always-on NMOS
 wordline clamps on VDD keep the array's data, and the first read after
 wake-up returns the stored word with no dummy cycle. A power-mode sequencer
@@ -177,15 +179,15 @@ Timing
      - corner
      - run and view
    * - read access, CLK rise to Q valid
-     - @@ACCESS_SS@@ ns (limit 8 ns)
+     - 6.91 at 0 C, 6.92 at 85 C ns (limit 8 ns)
      - ss 1.08 V, 0 C and 85 C
      - whole run, macro bench, extracted
    * - SAE to Q valid
-     - @@SAE_Q_TT@@ ns
+     - 0.759 ns
      - tt
      - whole run, macro bench, extracted
    * - wordline 50 % to bitline at vdd/2 (t_half)
-     - @@THALF_TT@@ ns
+     - 0.192 ns
      - tt
      - whole run, macro bench, extracted
    * - setup of A, WE, D to the CLK rise
@@ -200,7 +202,7 @@ Timing
      - from 0.5 ns after the CLK fall to 3.0 ns before the rise
      - all
      - the sequencer's constraints, met in the flow (setup slack
-       @@SETUP_SLACK@@ ns, hold slack @@HOLD_SLACK@@ ns at the slow and fast
+       0.473 ns, hold slack 0.160 ns at the slow and fast
        corners with 5 % derate)
    * - t_wake, PD release to the CLK rise R'
      - 3.0 ns
@@ -258,7 +260,43 @@ transistors (extracted). Every run is listed, failures too:
 
 The read is right from 1.30 ns at ss and 0.89 ns at sf. The datasheet
 value of 3.0 ns keeps more than twice the slowest edge, and the sleep
-testbench releases PD at R' - 3.0 ns at all five corners.
+testbench releases PD at R' - 3.0 ns at all five corners. At R' VDDP is then
+within 20 mV of vdd at every corner, but the bitlines and the amplifier
+inputs are not yet precharged at the slow corners (whole run, sleep bench,
+extracted):
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - VDDP at R' (mV)
+     - BL0 at R' (mV)
+     - amplifier inputs at R' (mV)
+   * - tt
+     - 1200.1
+     - 1200.9
+     - 1203.3, 1201.3
+   * - ss
+     - 1061.3
+     - 964.3
+     - 487.1, 463.7
+   * - ff
+     - 1320.8
+     - 1320.9
+     - 1321.5, 1321.6
+   * - sf
+     - 1063.7
+     - 1067.2
+     - 1093.2, 1071.6
+   * - fs
+     - 1076.0
+     - 1072.2
+     - 241.2, 158.1
+
+The inputs finish charging from the bitlines through the open isolation in
+the high phase of the wake-up read, so the read at R' is right at every
+corner.
 
 Power
 -----
@@ -271,10 +309,10 @@ Power
      - value
      - run and view
    * - active power, tt, 100 MHz, reads alternating a checkerboard word and its inverse
-     - @@P_ACTIVE@@ uW (limit 600 uW)
+     - 353.5 uW (limit 600 uW)
      - whole run, macro bench, extracted
    * - the same, 100 / 50 / 25 / 10 MHz
-     - @@P_MODEL@@ uW
+     - 335.7 / 167.9 / 83.9 / 33.6 uW
      - model, `make model-records` (energy a read from the model's block
        runs at tt; leakage left out)
 
@@ -283,7 +321,39 @@ clock periods at 100 MHz after settling with the clock stopped, with the
 routed ps_pmseq in kit standard-cell transistors on VDD (whole run, sleep
 bench, extracted; the limit is 2 uA at ff 1.32 V 85 C):
 
-@@PD_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 22 20 20 38
+
+   * - corner
+     - supply current
+     - of which ps_pmseq
+     - VDDP at R' after a release 3.0 ns before it
+   * - tt 1.2 V 27 C
+     - 0.027 uA
+     - 2.2 nA
+     - 1200.1 mV
+   * - ss 1.08 V 0 C
+     - 0.0009 uA
+     - 0.3 nA
+     - 1061.3 mV
+   * - ff 1.32 V 85 C
+     - 1.411 uA
+     - 150 nA
+     - 1320.8 mV
+   * - sf 1.08 V 0 C
+     - 0.0069 uA
+     - below 1 nA
+     - 1063.7 mV
+   * - fs 1.08 V 85 C
+     - 0.223 uA
+     - 18 nA
+     - 1076.0 mV
+
+At ss and sf the current is a thousand times below the limit, and the
+sequencer's share is below the resolution of the average over the clock
+periods. Every cell kept its word at every corner (powerdown_retention at ff
+and the sleep bench's retention check at all five).
 
 Cell margins
 ------------
@@ -295,7 +365,51 @@ voltage and current margins, WTV and WTI the write-trip voltage and current.
 The write margin is the BL voltage at which the cell flips with BL ramped
 down and the wordline 80 mV below vdd.
 
-@@CELL_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 10 20 14 14 20 22
+
+   * - corner
+     - SVNM mean / mean - 3 sigma (mV)
+     - SINM mean (uA)
+     - WTV mean (mV)
+     - WTI mean / mean + 3 sigma (uA)
+     - write margin mean / mean - 3 sigma (mV)
+   * - tt
+     - 464.1 / 409.6
+     - 190.3
+     - 646.9
+     - -28.7 / -24.1
+     - 250.9 / 190.9
+   * - ss
+     - 440.3 / 394.8
+     - 125.1
+     - 573.9
+     - -15.1 / -12.1
+     - 170.3 / 111.4
+   * - ff
+     - 471.7 / 409.0
+     - 210.8
+     - 719.1
+     - -48.1 / -41.4
+     - 325.1 / 262.4
+   * - sf
+     - 456.9 / 418.2
+     - 139.1
+     - 547.1
+     - -24.0 / -19.6
+     - 139.0 / 78.4
+   * - fs
+     - 395.3 / 318.6
+     - 131.2
+     - 602.9
+     - -17.4 / -14.3
+     - 259.2 / 200.6
+
+The limits are SVNM mean - 3 sigma at least 100 mV, WTI mean + 3 sigma at
+most -5 uA, and the write margin's mean - 3 sigma at least 50 mV. The curves
+below are one run at tt with no mismatch (`make plots`, run `signoff sim
+ncurve --corner tt --samples 0`, schematic).
 
 .. image:: ncurves.png
 
@@ -306,7 +420,41 @@ The offset is untrimmed and input-referred, found by a nine-step search of
 the split that flips the decision (offset bench, extracted, whole run, 30
 fixed-seed samples at each corner, and one run with no mismatch):
 
-@@OFFSET_TABLE@@
+.. list-table::
+   :header-rows: 1
+   :widths: 16 28 28 28
+
+   * - corner
+     - sigma, 30 samples (mV)
+     - mean, 30 samples (mV)
+     - no mismatch (mV)
+   * - tt
+     - 5.01
+     - 0.05
+     - -0.125
+   * - ss
+     - 4.59
+     - -0.21
+     - -0.625
+   * - ff
+     - 5.81
+     - -0.30
+     - 0.125
+   * - sf
+     - 4.65
+     - -0.04
+     - -0.375
+   * - fs
+     - 5.32
+     - -0.17
+     - -0.250
+
+The limit is 10 mV sigma at every corner (6 mV as a stretch aim). A sigma
+from 30 samples reads within roughly 0.74 to 1.26 of the true one; with 100
+samples the bench reads 4.72 mV at tt and 5.66 mV at ff (signoff sim of the
+offset bench with --samples 100, extracted). The offset with no mismatch is
+the systematic part that the drawn slice leaves, held within 1.5 mV by an
+own row.
 
 The histogram below has 100 samples at tt (`make plots`, run `signoff sim
 offset --corner tt --samples 100`, extracted): mean 0.07 mV, sigma 4.72 mV.
@@ -385,20 +533,28 @@ block runs that the model bench makes at the corner it runs at.
      - one column in transistors
      - error (limit 10 %)
    * - bitline split at SAE
-     - @@M_SPLIT@@
-     - @@C_SPLIT@@
-     - @@E_SPLIT@@
+     - 1195 mV
+     - 1160 mV
+     - 3.03 %
    * - t_half
-     - @@M_THALF@@
-     - @@C_THALF@@
-     - @@E_THALF@@
+     - 0.178 ns
+     - 0.192 ns
+     - 7.56 %
    * - bitline slope over the first 100 mV
-     - @@M_SLOPE@@
-     - @@C_SLOPE@@
-     - @@E_SLOPE@@
+     - -2277 mV/ns
+     - -2339 mV/ns
+     - 2.63 %
 
 Long records on the model, outside CI (`make model-records`, parameters from
-the model bench at tt): @@RECORDS@@
+the model bench at tt): a March C- test over all 16 words with both data
+polarities (160 checks passed, 0 failed), 2052 random accesses with 281
+power-down cycles at random legal times (0 failed, 0 rule violations), and
+an illegal exit with CLAMP released before the header closes, which the
+model flags. The model's split and t_half are rows of the whole run at tt
+(model bench, model against one column in transistors with the extracted
+slice); with the planted slow wordline driver the model follows the
+transistors (t_half 0.438 ns against 0.445 ns), so a fault of that kind is
+caught by the macro's own bitline_fall row, not by the model.
 
 Layout
 ------

@@ -199,3 +199,61 @@ the Magic extraction is flat with nodes named xsense_inp and xsense_inn. The
 bench and its known-answer test now use the extracted names, and the rerun met
 every sleep row at all five corners.
 
+
+Sleep bench runs after d_cosim
+------------------------------
+
+The sleep bench first kept its three runs (entry, wake-up, power-down
+current) with ps_pmseq co-simulated in each. The second run stopped with
+"This VVP simulation has already run and can not be reused" (signoff sim of
+the sleep bench at tt, extracted slice): Icarus runs once in an ngspice
+process, so a `reset` between transients loses the sequencer. The bench is
+now one transient in the order a product sees: reset asleep from the
+collapsed state, settled with the clock stopped, twenty clock periods for
+the power-down current, the wake-up read, a second read and the entry.
+
+d_cosim outputs before the first event
+--------------------------------------
+
+In a small deck of the co-simulation, the outputs of d_cosim stayed at 0
+until the first input event, and adc_bridge and d_cosim each delayed every
+event by a default of 1 ns. A sequencer that reset puts asleep would then
+hold the header closed on a collapsed VDDP for the start of each run. The
+wrapper hands CLAMP and HDR_OFF over inverted, and kit inverters in
+transistors turn them back, so the outputs read asleep from time 0. Both
+bridges and d_cosim take 1 ps delays, and the handover bridge 60 ps edges.
+
+Sleep checks between sparse samples
+-----------------------------------
+
+The single sleep run takes steps of up to 2 ns, so that its 1 us of settling
+costs little. Its known-answer test then passed a wrong wake-up word: the
+read window was 0.4 ns wide and held no sample. The read windows are now
+2.4 ns wide, and the comparison of the routed ps_pmseq with its logic
+interpolates each node at the check time. The same test found that a `let`
+named like a node (clamp_routed) hides that node's vector in ngspice.
+
+Header flop of ps_pmseq without a set
+-------------------------------------
+
+The first ps_pmseq cleared its header flop on a release and had no set, so a
+power-up reset with PD high and no clock fall left HDR_OFF unknown (252
+unknown samples in the reset test of seq_sim). Yosys builds a flop with both
+an asynchronous set and clear from several flops and a mux, which can
+glitch, so the header flop is now the kit's set-reset flop, placed by name
+under synthesis; the reset test reads 0 unknown outputs with the clock
+running and stopped.
+
+Model block runs under a slow wordline
+--------------------------------------
+
+With the planted slow wordline driver, the model bench stopped in its
+bitline-capacitance run (ngspice: non-increasing PWL time points), because
+the current ramp of that run lasts as long as the wordline's turn-on, 1.19
+ns, and the deck held it only to 2 ns. The hold now follows the ramp. The
+model's slope then read 0. It was taken after the read's loop, which ends
+when the wordline is off, and only for the first read; with the slow driver
+the wordline went off after SAE had already counted that read. It is now
+taken at the second crossing.
+With the fault the model follows the column (t_half 0.438 ns against 0.445
+ns), as it should, and the macro's bitline_fall row catches the fault.

@@ -331,9 +331,9 @@ with the extracted slice wherever the slice is in the bench.
      - serious
      - The macro bench takes t_half (wordline 50 % to the falling bitline
        at vdd/2) and the slope between 10 mV and 110 mV below the level at
-       the wordline's 50 % point, on whichever bitline falls: 0.192 ns and
-       -2312 mV/ns at tt (signoff sim of the macro bench). The model
-       prints the same two figures.
+       the wordline's 10 % point, on whichever bitline falls: 0.192 ns and
+       -2352 mV/ns at tt (whole run, macro bench). The model prints the
+       same two figures.
      - Own row bitline_fall (t_half at most 0.3 ns at tt); own rows of the
        model's t_half and slope within 10 % of its transistor column.
    * - W5
@@ -353,8 +353,9 @@ with the extracted slice wherever the slice is in the bench.
        clock tree starts after the gate. The routed netlist has CLK on
        exactly one pin (seq_flow prints it).
      - powerdown_current with the routed ps_pmseq in transistors and CLK
-       running over twenty periods; the sequencer draws 5.9 nA of the
-       0.033 uA at tt (signoff sim of the sleep bench).
+       running over twenty periods: 1.411 uA at ff in the whole run, of
+       which the sequencer with its clock path draws 0.150 uA; own rows
+       sequencer_clock_pin and sequencer_clock_gate on the routed netlist.
    * - T2
      - A minimum output cell of the flow takes about 1.2 ns into the
        header's gate at ss, against 0.3 ns for the 1 kOhm source of the
@@ -371,8 +372,9 @@ with the extracted slice wherever the slice is in the bench.
      - serious
      - The sleep bench is one run: it settles the power-down state with CLK
        stopped for 1 us in long steps, averages the supply current over
-       twenty clock periods, then wakes and enters power-down again. The
-       whole run stays within the 30 minutes of CI (README).
+       twenty clock periods, then wakes and enters power-down again, in 6
+       to 7 min a corner. The whole run stays within the 30 minutes of CI
+       (README).
      - sleep bench run time in the README.
    * - T4
      - A planted fault that moves a model figure moves the model and the
