@@ -1,6 +1,8 @@
 .control
 save v(vref) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 50p 170n
+* Steps of up to 200 ps, since only the words at the end of each cycle are
+* judged: 7.8 min at tt, against 9.2 min with steps of up to 50 ps.
+tran 50p 170n 0 200p
 
 let vth = v(vref)[0] / 2
 * the words of ps_array_preload.inc, (w * 0x1111) xor 0x5a5a

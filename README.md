@@ -48,10 +48,11 @@ slice" means a bench with the slice as extracted, "schematic" a bench with no
 drawn block in it, "model" the real-number model, "logic" an Icarus run or
 the flow. All figures are from ngspice 45, Icarus and OpenSTA through
 `signoff`, in the whole sign-off run (`make test`) of this revision in
-`.ci/run` on a clean clone, which ended SIGNOFF PASS for periphsense and for ps_colslice. `signoff` labels every row of
-the periphsense configuration "met on the schematic", although the netlist of
-ps_colslice that it simulates there is the Magic extraction; the view column
-below follows the netlist. A mismatch row gives the statistic over 30
+`.ci/run` on a clean clone, which ended SIGNOFF PASS for periphsense and for
+ps_colslice. `signoff` labels every row of the periphsense configuration
+"met on the schematic", although the netlist of ps_colslice that it
+simulates there is the Magic extraction; the view column below follows the
+netlist. A mismatch row gives the statistic over 30
 fixed-seed samples at each corner.
 
 | row | limit | figure | worst corner | view |
@@ -107,7 +108,7 @@ Thirty samples read a sigma within roughly 0.74 to 1.26 of the true one, so
 the offset bench was also run with 100 samples at tt and ff (`signoff sim
 signoff/periphsense.toml offset --corner tt --samples 100`, and the same at
 ff), on the extracted slice: 4.72 mV at tt and 5.66 mV at ff, against 5.01 and
-5.81 mV over 30 samples in the earlier whole run. The plan aimed the drawn
+5.81 mV over 30 samples in the whole run. The plan aimed the drawn
 pair at 4.5 mV or less at ff, which is not reached; the binding 10 mV holds
 with margin, and the 6 mV stretch row holds over 30 samples. The histogram of
 the tt run is in the datasheet.
@@ -278,8 +279,12 @@ cores:
 | ncurve, wmargin | 150 each | under 1 s |
 | planted faults | 5 | 5.7 min for the five together |
 
-The whole of `.ci/run` took @@CI_TIME@@ on 8 cores, against the 30 minutes
-that CI aims at; the stock flow of ps_pmseq takes about 40 s of it. The t_wake
+The whole of `.ci/run` took 26 min 43 s and then 31 min 15 s on clean clones
+of the revision before the decode testbench took longer steps, on the same 8
+cores shared with other work (156 and 180 CPU-minutes for the same runs),
+against the 30 minutes that CI aims at. The decode run is on the critical
+path, because its row comes after the sampled rows; it now takes 7.8 min
+alone at tt instead of 9.2 min. The stock flow of ps_pmseq takes about 40 s. The t_wake
 sweep (`make -j2 twake`, 14 runs) took about 25 min, the setup and hold sweep
 (`make timing`) 10 min, `make plots` 12.5 min and `make model-records` 3 min.
 
