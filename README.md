@@ -270,21 +270,23 @@ cores:
 
 | testbench | runs | time of one run |
 |---|---|---|
-| macro | 8 | 5.2 to 9.6 min |
-| sleep | 5 | 6 to 7 min |
-| decode | 1 | 9 min |
+| macro | 8 | 4.8 to 9.3 min |
+| sleep | 5 | 6.6 to 7.5 min |
+| decode | 1 | 8.6 min |
 | model | 1 | 2.3 min |
-| seq_sim, seq_flow | 1 each | 1.5 min and 1 s |
+| seq_sim, seq_flow | 1 each | 1 min and 1 s |
 | offset | 155 | about 14 s |
 | ncurve, wmargin | 150 each | under 1 s |
-| planted faults | 5 | 5.7 min for the five together |
+| planted faults | 5 | 5.9 min for the five together |
 
-The whole of `.ci/run` took 26 min 43 s and then 31 min 15 s on clean clones
-of the revision before the decode testbench took longer steps, on the same 8
-cores shared with other work (156 and 180 CPU-minutes for the same runs),
-against the 30 minutes that CI aims at. The decode run is on the critical
-path, because its row comes after the sampled rows; it now takes 7.8 min
-alone at tt instead of 9.2 min. The stock flow of ps_pmseq takes about 40 s. The t_wake
+The whole of `.ci/run` took 26 min 7 s on a clean clone of this revision on
+8 cores (155 CPU-minutes), against the 30 minutes that CI aims at, with
+SIGNOFF PASS for both configurations. Run times vary on this machine: two
+earlier runs of the revision before the decode testbench took longer steps,
+with the same figures, took 26 min 43 s and 31 min 15 s (156 and 180
+CPU-minutes for the same runs). The decode run is on the critical path,
+because its row comes after the sampled rows; it now takes 7.8 min alone at
+tt instead of 9.2 min. The stock flow of ps_pmseq takes about 40 s. The t_wake
 sweep (`make -j2 twake`, 14 runs) took about 25 min, the setup and hold sweep
 (`make timing`) 10 min, `make plots` 12.5 min and `make model-records` 3 min.
 
