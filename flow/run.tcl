@@ -45,31 +45,27 @@ foreach master [[ord::get_db] getLibs] {
   }
 }
 write_verilog -remove_cells $fill @WORK@/ps_pmseq.v
-write_cdl -masters @CDL@ @WORK@/ps_pmseq_all.cdl
+write_cdl -masters @CDL@ @WORK@/ps_pmseq.cdl
 exit
 }]
 close $handle
 exec openroad -no_init -exit $script >@ stdout 2>@ stderr
 
-# keep only cells with transistors in the SPICE netlist
-set input [open [file join $work ps_pmseq_all.cdl]]
-set output [open [file join $work ps_pmseq.cdl] w]
-set ports ""
-while {[gets $input line] >= 0} {
-  if {[regexp -nocase {^\s*x\S*\s.*\ssg13g2_fill_\d+\s*$} $line]} {
-    continue
-  }
-  if {[regexp -nocase {^\.subckt\s+ps_pmseq\s+(.*)$} $line -> ports]} {
-    set ports [lsort [string toupper $ports]]
-  }
-  puts $output $line
+# write_cdl leaves the fill cells out unless told otherwise. The sleep bench
+# instantiates ps_pmseq by position, so the port order is checked as well.
+set handle [open [file join $work ps_pmseq.cdl]]
+set text [read $handle]
+close $handle
+if {![regexp -nocase -line {^\.subckt\s+ps_pmseq\s+(.*)$} $text -> ports]} {
+  puts stderr "flow: ps_pmseq.cdl has no subcircuit ps_pmseq"
+  exit 1
 }
-close $input
-close $output
-file delete [file join $work ps_pmseq_all.cdl]
-
-if {$ports ne [lsort {CLK PD RST_N CLAMP HDR_OFF VDD VSS}]} {
-  puts stderr "flow: ps_pmseq.cdl has ports {$ports}"
+if {[string toupper [string trim $ports]] ne "CLAMP CLK HDR_OFF PD RST_N VDD VSS"} {
+  puts stderr "flow: ps_pmseq.cdl has ports {$ports}, the sleep bench expects CLAMP CLK HDR_OFF PD RST_N VDD VSS"
+  exit 1
+}
+if {[regexp -nocase {sg13g2_fill_} $text]} {
+  puts stderr "flow: ps_pmseq.cdl holds fill cells"
   exit 1
 }
 puts "flow: wrote [file join $work ps_pmseq.cdl] and [file join $work ps_pmseq.v]"
