@@ -215,7 +215,8 @@ the power-down current, the wake-up read, a second read and the entry.
 d_cosim outputs before the first event
 --------------------------------------
 
-In a small deck of the co-simulation, the outputs of d_cosim stayed at 0
+In a small plain-ngspice deck of d_cosim around an inverter written for the
+purpose (no block of the macro in it), the outputs of d_cosim stayed at 0
 until the first input event, and adc_bridge and d_cosim each delayed every
 event by a default of 1 ns. A sequencer that reset puts asleep would then
 hold the header closed on a collapsed VDDP for the start of each run. The
@@ -247,7 +248,8 @@ running and stopped.
 Model block runs under a slow wordline
 --------------------------------------
 
-With the planted slow wordline driver, the model bench stopped in its
+With the planted slow wordline driver, the model bench (signoff sim at tt on
+a patched copy; schematic blocks with the extracted slice) stopped in its
 bitline-capacitance run (ngspice: non-increasing PWL time points), because
 the current ramp of that run lasts as long as the wordline's turn-on, 1.19
 ns, and the deck held it only to 2 ns. The hold now follows the ramp. The

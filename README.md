@@ -279,9 +279,10 @@ cores:
 | ncurve, wmargin | 150 each | under 1 s |
 | planted faults | 5 | 5.9 min for the five together |
 
-The whole of `.ci/run` took 26 min 7 s on a clean clone of this revision on
-8 cores (155 CPU-minutes), against the 30 minutes that CI aims at, with
-SIGNOFF PASS for both configurations. Run times vary on this machine: two
+The whole of `.ci/run` took 25 min 30 s on a clean clone of this revision
+on 8 cores (152 CPU-minutes), against the 30 minutes that CI aims at, with
+SIGNOFF PASS for both configurations; two runs of the two revisions before
+it took 26 min 7 s and 26 min 12 s. Run times vary on this machine: two
 earlier runs of the revision before the decode testbench took longer steps,
 with the same figures, took 26 min 43 s and 31 min 15 s (156 and 180
 CPU-minutes for the same runs). The decode run is on the critical path,
