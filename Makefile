@@ -8,7 +8,7 @@ LEAVES := $(basename $(notdir $(wildcard xschem/ps_*.sch)))
 LEAF_NETLISTS := $(LEAVES:%=build/xschem/%.spice)
 GENERATED := netlist/ps_array.sp netlist/ps_array_preload.inc
 
-.PHONY: all netlists layout flow cosim kitrules plots timing noise model-records macro crossings test tcltest signoff clean
+.PHONY: all netlists layout flow cosim kitrules plots timing noise model-records macro power crossings test tcltest signoff clean
 
 all: macro
 
@@ -26,14 +26,26 @@ build/xschem:
 $(GENERATED) &: netlist/ps_array.tcl
 	tclsh netlist/ps_array.tcl
 
-# drawn column slice and the schematic it is matched against
-layout: build/gds/ps_colslice.gds build/lvs/ps_colslice.spice
+# drawn blocks and the schematics they are matched against
+LAYOUTS := ps_colslice ps_bittile ps_array
 
-build/gds/ps_colslice.gds: layout/ps_colslice.tcl
+layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/lvs/%.spice)
+
+build/gds/ps_bittile.gds build/gds/ps_array.gds: layout/ps_bitcell.tcl
+
+$(LAYOUTS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl
 	@mkdir -p build/gds
 	@rm -f $@
-	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/ps_colslice.tcl </dev/null
+	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
 	@test -s $@ || { echo "$@: not written"; exit 1; }
+
+build/lvs/ps_colslice.spice: netlist/ps_colslice.sp build/xschem/ps_precharge.spice build/xschem/ps_wdrv.spice build/xschem/ps_senseamp.spice
+build/lvs/ps_bittile.spice: netlist/ps_bittile.sp build/xschem/ps_bitcell.spice
+build/lvs/ps_array.spice: netlist/ps_array.sp build/xschem/ps_bitcell.spice
+
+$(LAYOUTS:%=build/lvs/%.spice):
+	@mkdir -p build/lvs
+	cat $^ > $@
 
 # datasheet runs, outside CI; no row uses their benches, so `signoff run`
 # leaves them out
@@ -64,9 +76,23 @@ noise: netlists layout
 	done; \
 	exit $$status
 
+# active power by block at tt for the datasheet: the macro run with the
+# extracted slice, and the split run with its schematic hierarchy, side by side
+power: netlists layout flow cosim
+	@mkdir -p build/power; pids=(); \
+	for bench in power power_split; do \
+	  signoff sim $(CONFIG) $$bench --corner tt --out build/power/$$bench \
+	    > build/power/$$bench.log 2>&1 & pids+=($$!); \
+	done; \
+	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
+	cat build/power/power.log build/power/power_split.log; \
+	[ $$status = 0 ] || exit 1; \
+	tclsh tools/power.tcl table build/power/power build/power/power_split | tee build/power/table.txt
+
 # pictures for the README and the datasheet, outside CI
-plots: build/gds/ps_colslice.gds netlists layout
+plots: build/gds/ps_colslice.gds build/gds/ps_array.gds netlists layout
 	$(PYTHON_EXE) tools/plot_layout.py $< doc/ps_colslice.png 560 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/ps_array.gds doc/ps_array.png 720 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -1.15,-0.4,7.4,7.95
 	@mkdir -p build/plots
 	signoff sim $(CONFIG) waveform --corner tt --out build/plots/waveform > build/plots/waveform.log 2>&1
 	gnuplot -e "data='build/plots/waveform/spec/waveform/tt/waveform.dat'; run='signoff sim waveform --corner tt, extracted ps_colslice'; out='doc/read_waveform.png'" tools/plot/read_waveform.gp
@@ -76,17 +102,16 @@ plots: build/gds/ps_colslice.gds netlists layout
 	tclsh tools/plot_offset.tcl build/plots/offset build/plots/offset.dat
 	gnuplot -e "data='build/plots/offset.dat'; run='signoff sim offset --corner tt --samples 100, extracted ps_colslice'; out='doc/offset_histogram.png'" tools/plot/offset_histogram.gp
 
-# the project's own LU.b and wide-line spacing checks
-kitrules: build/gds/ps_colslice.gds
-	tclsh tools/kitrules.tcl $< ps_colslice
-
-build/lvs/ps_colslice.spice: netlist/ps_colslice.sp build/xschem/ps_precharge.spice build/xschem/ps_wdrv.spice build/xschem/ps_senseamp.spice
-	@mkdir -p build/lvs
-	cat $^ > $@
+# the project's own LU.b and wide-line spacing checks; every block is
+# checked before the status is returned
+kitrules: $(LAYOUTS:%=build/gds/%.gds)
+	@status=0; for cell in $(LAYOUTS); do \
+	  tclsh tools/kitrules.tcl build/gds/$$cell.gds $$cell || status=1; \
+	done; exit $$status
 
 # power-mode sequencer through the stock flow, with its routed netlist in the
 # kit's standard-cell transistors for the sleep bench
-flow: build/flow/ps_pmseq.cdl build/flow/sg13g2_stdcell.spice
+flow: build/flow/ps_pmseq.cdl build/flow/ps_pmseq.v build/flow/sg13g2_stdcell.spice
 
 build/flow/ps_pmseq.cdl build/flow/ps_pmseq.v &: rtl/ps_pmseq.sv $(wildcard flow/*)
 	tclsh flow/run.tcl
@@ -102,7 +127,7 @@ build/rtl/ps_pmseq_cosim.vvp: rtl/ps_pmseq_cosim.sv rtl/ps_pmseq.sv
 	@mkdir -p build/rtl
 	iverilog -g2012 -o $@ $^
 
-macro: netlists
+macro: netlists layout flow cosim
 	signoff sim $(CONFIG) macro --corner tt
 
 # power-down release time against the clock rise at the slow corners, by

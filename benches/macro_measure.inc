@@ -39,11 +39,12 @@ end
 meas tran i_reads avg i(vvdd) from=30n to=70n
 meas tran vddp_low min v(xcore.vddp) from=10n to=100n
 
-* bitline fall of the read at 30 ns on the side that falls: t_half from the
+* bitline fall of the read at 30 ns on the side that falls, in column 0
+* (tier 0) and column 15 (tier 3, the longest bitline): t_half from the
 * wordline's 50 % point to vdd/2, and the slope between 10 mV and 110 mV
-* below the level at the wordline's 10 % point. Each crossing is interpolated between
-* samples; one that never comes takes the end of the high phase, so that a
-* wordline or bitline that does not move still prints every figure.
+* below the level at the wordline's 10 % point. Each crossing is interpolated
+* between samples; one that never comes takes the end of the high phase, so
+* that a wordline or bitline that does not move still prints every figure.
 let sample = vector(length(time))
 let last = length(time) - 1
 let up = (v(xcore.wl0) gt vth) * (time ge 20n)
@@ -52,44 +53,50 @@ let i0 = i1 - 1
 let step_up = v(xcore.wl0)[i1] - v(xcore.wl0)[i0]
 let t_wl0 = time[i0] + (vth - v(xcore.wl0)[i0]) * (time[i1] - time[i0]) / (step_up + (step_up eq 0))
 let t_end = 35n
-let low_side = v(xcore.blb0) - (v(xcore.blb0) gt v(xcore.bl0)) * (v(xcore.blb0) - v(xcore.bl0))
 let up = (v(xcore.wl0) gt 0.1 * vsupply) * (time ge 20n)
-let i1 = vecmin(up * sample + (1 - up) * last)
-let i0 = i1 - 1
-let step_up = v(xcore.wl0)[i1] - v(xcore.wl0)[i0]
-let t_wl10 = time[i0] + (0.1 * vsupply - v(xcore.wl0)[i0]) * (time[i1] - time[i0]) / (step_up + (step_up eq 0))
-let v_start = low_side[i0] + (t_wl10 - time[i0]) * (low_side[i1] - low_side[i0]) / (time[i1] - time[i0])
+let w1 = vecmin(up * sample + (1 - up) * last)
+let w0 = w1 - 1
+let step_up = v(xcore.wl0)[w1] - v(xcore.wl0)[w0]
+let t_wl10 = time[w0] + (0.1 * vsupply - v(xcore.wl0)[w0]) * (time[w1] - time[w0]) / (step_up + (step_up eq 0))
 
-let level = vth
-let below = (low_side lt level) * (time gt t_wl0) * (time le t_end)
-let j1 = vecmin(below * sample + (1 - below) * last)
-let j0 = j1 - 1
-let step_down = low_side[j0] - low_side[j1]
-let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
-let t_at_half = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * t_end
+foreach col 0 15
+  let low_side = v(xcore.blb$col) - (v(xcore.blb$col) gt v(xcore.bl$col)) * (v(xcore.blb$col) - v(xcore.bl$col))
+  let v_start = low_side[w0] + (t_wl10 - time[w0]) * (low_side[w1] - low_side[w0]) / (time[w1] - time[w0])
 
-let level = v_start - 0.01
-let below = (low_side lt level) * (time gt t_wl10) * (time le t_end)
-let j1 = vecmin(below * sample + (1 - below) * last)
-let j0 = j1 - 1
-let step_down = low_side[j0] - low_side[j1]
-let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
-let t_first = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * t_end
+  let level = vth
+  let below = (low_side lt level) * (time gt t_wl0) * (time le t_end)
+  let j1 = vecmin(below * sample + (1 - below) * last)
+  let j0 = j1 - 1
+  let step_down = low_side[j0] - low_side[j1]
+  let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
+  let t_at_half = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * t_end
 
-let level = v_start - 0.11
-let below = (low_side lt level) * (time gt t_wl10) * (time le t_end)
-let j1 = vecmin(below * sample + (1 - below) * last)
-let j0 = j1 - 1
-let step_down = low_side[j0] - low_side[j1]
-let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
-let t_second = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * (t_end + 1)
+  let level = v_start - 0.01
+  let below = (low_side lt level) * (time gt t_wl10) * (time le t_end)
+  let j1 = vecmin(below * sample + (1 - below) * last)
+  let j0 = j1 - 1
+  let step_down = low_side[j0] - low_side[j1]
+  let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
+  let t_first = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * t_end
+
+  let level = v_start - 0.11
+  let below = (low_side lt level) * (time gt t_wl10) * (time le t_end)
+  let j1 = vecmin(below * sample + (1 - below) * last)
+  let j0 = j1 - 1
+  let step_down = low_side[j0] - low_side[j1]
+  let t_cross = time[j0] + (low_side[j0] - level) * (time[j1] - time[j0]) / (step_down + (step_down eq 0))
+  let t_second = (vecmax(below) gt 0) * t_cross + (vecmax(below) eq 0) * (t_end + 1)
+
+  let t_half_col{$col}_ns = (t_at_half - t_wl0) * 1e9
+  let slope_col{$col}_mv_ns = -100 / ((t_second - t_first) * 1e9)
+end
 
 let split_mv = split * 1000
 let t_access_ns = access * 1e9
 let t_sae_q_ns = sae_to_q * 1e9
 let p_active_uw = -i_reads * vsupply * 1e6
 let vddp_min_mv = vddp_low * 1000
-let t_half_ns = (t_at_half - t_wl0) * 1e9
-let slope_mv_ns = -100 / ((t_second - t_first) * 1e9)
-print errors split_mv t_access_ns t_sae_q_ns p_active_uw vddp_min_mv t_half_ns slope_mv_ns
+let t_half_ns = t_half_col0_ns + (t_half_col15_ns gt t_half_col0_ns) * (t_half_col15_ns - t_half_col0_ns)
+let slope_mv_ns = slope_col0_mv_ns
+print errors split_mv t_access_ns t_sae_q_ns p_active_uw vddp_min_mv t_half_ns t_half_col0_ns t_half_col15_ns slope_mv_ns slope_col15_mv_ns
 .endc

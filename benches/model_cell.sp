@@ -52,8 +52,8 @@ xa12 array_bl array_blb 0 vdd 0 ps_bitcell
 xa13 array_bl array_blb 0 vdd 0 ps_bitcell
 xa14 array_bl array_blb 0 vdd 0 ps_bitcell
 xa15 array_bl array_blb 0 vdd 0 ps_bitcell
-cwa_bl array_bl 0 5.12f
-cwa_blb array_blb 0 5.12f
+cwa_bl array_bl 0 9.3f
+cwa_blb array_blb 0 9.3f
 varray_blb array_blb vdd 0
 iarray array_bl 0 pwl(0 0 1n 0 1.01n 20u 2.5n 20u 2.51n 0)
 .ic v(array_bl)={vdd}

@@ -15,7 +15,8 @@ vaddr addr_source 0 pwl(0 0 2.3n 0 2.4n {vdd} 12.3n {vdd} 12.4n 0)
 * to gmin stepping find it.
 .option rshunt=1e12 noopiter
 
-* column 0 whole: 16 cells and the bitline wire; rows 1 to 14 idle
+* a tier-3 column whole: 16 cells, the array's bitline wire and the run to
+* tier 3, as in bitline_load.inc; rows 1 to 14 idle
 xc0_0 bl0 blb0 wl0 vdd 0 ps_bitcell
 xc1_0 bl0 blb0 0 vdd 0 ps_bitcell
 xc2_0 bl0 blb0 0 vdd 0 ps_bitcell
@@ -32,8 +33,10 @@ xc12_0 bl0 blb0 0 vdd 0 ps_bitcell
 xc13_0 bl0 blb0 0 vdd 0 ps_bitcell
 xc14_0 bl0 blb0 0 vdd 0 ps_bitcell
 xc15_0 bl0 blb0 wl15 vdd 0 ps_bitcell
-cw_bl0 bl0 0 5.12f
-cw_blb0 blb0 0 5.12f
+cw_bl0 bl0 0 9.3f
+cw_blb0 blb0 0 9.3f
+cw_tier bl0 0 11.28f
+cw_tierb blb0 0 11.28f
 .ic v(xc0_0.q)={vdd} v(xc0_0.qb)=0 v(xc15_0.q)=0 v(xc15_0.qb)={vdd}
 .ic v(xc1_0.q)={vdd} v(xc1_0.qb)=0 v(xc2_0.q)=0 v(xc2_0.qb)={vdd}
 .ic v(xc3_0.q)={vdd} v(xc3_0.qb)=0 v(xc4_0.q)=0 v(xc4_0.qb)={vdd}

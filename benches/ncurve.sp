@@ -1,4 +1,4 @@
-periphsense bitcell read and write n-curves
+periphsense bitcell read and write n-curves, in its tile
 
 * header dip below vdd on the wordline for the write sweep: the lowest vddp of
 * the macro bench with the extracted slice is 65.8 mV below vdd (ff 1.32 V,
@@ -20,11 +20,11 @@ rbitline bl_in bl 1
 vbitlineb blb_in 0 {vdd}
 rbitlineb blb_in blb 1
 
-xcell bl blb wl vdd 0 ps_bitcell
+xtile bl blb wl vdd 0 ps_bittile
 
-* the sweep source lands on the cell's own storage node q through its
-* flattened name; iin is the current it drives into q
-vsweep xcell.q 0 0
+* the sweep source lands on the storage node q of the extracted tile;
+* iin is the current it drives into q
+vsweep xtile.xcell_q 0 0
 
 .dc vsweep 0 {vdd} 2m
 .save i(vsweep)

@@ -1,22 +1,22 @@
 .control
 save v(vref) i(vvdd) i(vvdd_seq) v(clamp) v(hdr_off) v(clamp_routed) v(hdr_off_routed) v(xcore.vddp) v(xcore.xcol0.xsense_inp) v(xcore.xcol0.xsense_inn) v(xcore.sae) v(xcore.wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xcore.bl0) v(xcore.blb0)
-+ v(xcore.xarray.xc0_0.q) v(xcore.xarray.xc0_1.q) v(xcore.xarray.xc0_2.q) v(xcore.xarray.xc0_3.q) v(xcore.xarray.xc0_4.q) v(xcore.xarray.xc0_5.q) v(xcore.xarray.xc0_6.q) v(xcore.xarray.xc0_7.q) v(xcore.xarray.xc0_8.q) v(xcore.xarray.xc0_9.q) v(xcore.xarray.xc0_10.q) v(xcore.xarray.xc0_11.q) v(xcore.xarray.xc0_12.q) v(xcore.xarray.xc0_13.q) v(xcore.xarray.xc0_14.q) v(xcore.xarray.xc0_15.q)
-+ v(xcore.xarray.xc1_0.q) v(xcore.xarray.xc1_1.q) v(xcore.xarray.xc1_2.q) v(xcore.xarray.xc1_3.q) v(xcore.xarray.xc1_4.q) v(xcore.xarray.xc1_5.q) v(xcore.xarray.xc1_6.q) v(xcore.xarray.xc1_7.q) v(xcore.xarray.xc1_8.q) v(xcore.xarray.xc1_9.q) v(xcore.xarray.xc1_10.q) v(xcore.xarray.xc1_11.q) v(xcore.xarray.xc1_12.q) v(xcore.xarray.xc1_13.q) v(xcore.xarray.xc1_14.q) v(xcore.xarray.xc1_15.q)
-+ v(xcore.xarray.xc2_0.q) v(xcore.xarray.xc2_1.q) v(xcore.xarray.xc2_2.q) v(xcore.xarray.xc2_3.q) v(xcore.xarray.xc2_4.q) v(xcore.xarray.xc2_5.q) v(xcore.xarray.xc2_6.q) v(xcore.xarray.xc2_7.q) v(xcore.xarray.xc2_8.q) v(xcore.xarray.xc2_9.q) v(xcore.xarray.xc2_10.q) v(xcore.xarray.xc2_11.q) v(xcore.xarray.xc2_12.q) v(xcore.xarray.xc2_13.q) v(xcore.xarray.xc2_14.q) v(xcore.xarray.xc2_15.q)
-+ v(xcore.xarray.xc3_0.q) v(xcore.xarray.xc3_1.q) v(xcore.xarray.xc3_2.q) v(xcore.xarray.xc3_3.q) v(xcore.xarray.xc3_4.q) v(xcore.xarray.xc3_5.q) v(xcore.xarray.xc3_6.q) v(xcore.xarray.xc3_7.q) v(xcore.xarray.xc3_8.q) v(xcore.xarray.xc3_9.q) v(xcore.xarray.xc3_10.q) v(xcore.xarray.xc3_11.q) v(xcore.xarray.xc3_12.q) v(xcore.xarray.xc3_13.q) v(xcore.xarray.xc3_14.q) v(xcore.xarray.xc3_15.q)
-+ v(xcore.xarray.xc4_0.q) v(xcore.xarray.xc4_1.q) v(xcore.xarray.xc4_2.q) v(xcore.xarray.xc4_3.q) v(xcore.xarray.xc4_4.q) v(xcore.xarray.xc4_5.q) v(xcore.xarray.xc4_6.q) v(xcore.xarray.xc4_7.q) v(xcore.xarray.xc4_8.q) v(xcore.xarray.xc4_9.q) v(xcore.xarray.xc4_10.q) v(xcore.xarray.xc4_11.q) v(xcore.xarray.xc4_12.q) v(xcore.xarray.xc4_13.q) v(xcore.xarray.xc4_14.q) v(xcore.xarray.xc4_15.q)
-+ v(xcore.xarray.xc5_0.q) v(xcore.xarray.xc5_1.q) v(xcore.xarray.xc5_2.q) v(xcore.xarray.xc5_3.q) v(xcore.xarray.xc5_4.q) v(xcore.xarray.xc5_5.q) v(xcore.xarray.xc5_6.q) v(xcore.xarray.xc5_7.q) v(xcore.xarray.xc5_8.q) v(xcore.xarray.xc5_9.q) v(xcore.xarray.xc5_10.q) v(xcore.xarray.xc5_11.q) v(xcore.xarray.xc5_12.q) v(xcore.xarray.xc5_13.q) v(xcore.xarray.xc5_14.q) v(xcore.xarray.xc5_15.q)
-+ v(xcore.xarray.xc6_0.q) v(xcore.xarray.xc6_1.q) v(xcore.xarray.xc6_2.q) v(xcore.xarray.xc6_3.q) v(xcore.xarray.xc6_4.q) v(xcore.xarray.xc6_5.q) v(xcore.xarray.xc6_6.q) v(xcore.xarray.xc6_7.q) v(xcore.xarray.xc6_8.q) v(xcore.xarray.xc6_9.q) v(xcore.xarray.xc6_10.q) v(xcore.xarray.xc6_11.q) v(xcore.xarray.xc6_12.q) v(xcore.xarray.xc6_13.q) v(xcore.xarray.xc6_14.q) v(xcore.xarray.xc6_15.q)
-+ v(xcore.xarray.xc7_0.q) v(xcore.xarray.xc7_1.q) v(xcore.xarray.xc7_2.q) v(xcore.xarray.xc7_3.q) v(xcore.xarray.xc7_4.q) v(xcore.xarray.xc7_5.q) v(xcore.xarray.xc7_6.q) v(xcore.xarray.xc7_7.q) v(xcore.xarray.xc7_8.q) v(xcore.xarray.xc7_9.q) v(xcore.xarray.xc7_10.q) v(xcore.xarray.xc7_11.q) v(xcore.xarray.xc7_12.q) v(xcore.xarray.xc7_13.q) v(xcore.xarray.xc7_14.q) v(xcore.xarray.xc7_15.q)
-+ v(xcore.xarray.xc8_0.q) v(xcore.xarray.xc8_1.q) v(xcore.xarray.xc8_2.q) v(xcore.xarray.xc8_3.q) v(xcore.xarray.xc8_4.q) v(xcore.xarray.xc8_5.q) v(xcore.xarray.xc8_6.q) v(xcore.xarray.xc8_7.q) v(xcore.xarray.xc8_8.q) v(xcore.xarray.xc8_9.q) v(xcore.xarray.xc8_10.q) v(xcore.xarray.xc8_11.q) v(xcore.xarray.xc8_12.q) v(xcore.xarray.xc8_13.q) v(xcore.xarray.xc8_14.q) v(xcore.xarray.xc8_15.q)
-+ v(xcore.xarray.xc9_0.q) v(xcore.xarray.xc9_1.q) v(xcore.xarray.xc9_2.q) v(xcore.xarray.xc9_3.q) v(xcore.xarray.xc9_4.q) v(xcore.xarray.xc9_5.q) v(xcore.xarray.xc9_6.q) v(xcore.xarray.xc9_7.q) v(xcore.xarray.xc9_8.q) v(xcore.xarray.xc9_9.q) v(xcore.xarray.xc9_10.q) v(xcore.xarray.xc9_11.q) v(xcore.xarray.xc9_12.q) v(xcore.xarray.xc9_13.q) v(xcore.xarray.xc9_14.q) v(xcore.xarray.xc9_15.q)
-+ v(xcore.xarray.xc10_0.q) v(xcore.xarray.xc10_1.q) v(xcore.xarray.xc10_2.q) v(xcore.xarray.xc10_3.q) v(xcore.xarray.xc10_4.q) v(xcore.xarray.xc10_5.q) v(xcore.xarray.xc10_6.q) v(xcore.xarray.xc10_7.q) v(xcore.xarray.xc10_8.q) v(xcore.xarray.xc10_9.q) v(xcore.xarray.xc10_10.q) v(xcore.xarray.xc10_11.q) v(xcore.xarray.xc10_12.q) v(xcore.xarray.xc10_13.q) v(xcore.xarray.xc10_14.q) v(xcore.xarray.xc10_15.q)
-+ v(xcore.xarray.xc11_0.q) v(xcore.xarray.xc11_1.q) v(xcore.xarray.xc11_2.q) v(xcore.xarray.xc11_3.q) v(xcore.xarray.xc11_4.q) v(xcore.xarray.xc11_5.q) v(xcore.xarray.xc11_6.q) v(xcore.xarray.xc11_7.q) v(xcore.xarray.xc11_8.q) v(xcore.xarray.xc11_9.q) v(xcore.xarray.xc11_10.q) v(xcore.xarray.xc11_11.q) v(xcore.xarray.xc11_12.q) v(xcore.xarray.xc11_13.q) v(xcore.xarray.xc11_14.q) v(xcore.xarray.xc11_15.q)
-+ v(xcore.xarray.xc12_0.q) v(xcore.xarray.xc12_1.q) v(xcore.xarray.xc12_2.q) v(xcore.xarray.xc12_3.q) v(xcore.xarray.xc12_4.q) v(xcore.xarray.xc12_5.q) v(xcore.xarray.xc12_6.q) v(xcore.xarray.xc12_7.q) v(xcore.xarray.xc12_8.q) v(xcore.xarray.xc12_9.q) v(xcore.xarray.xc12_10.q) v(xcore.xarray.xc12_11.q) v(xcore.xarray.xc12_12.q) v(xcore.xarray.xc12_13.q) v(xcore.xarray.xc12_14.q) v(xcore.xarray.xc12_15.q)
-+ v(xcore.xarray.xc13_0.q) v(xcore.xarray.xc13_1.q) v(xcore.xarray.xc13_2.q) v(xcore.xarray.xc13_3.q) v(xcore.xarray.xc13_4.q) v(xcore.xarray.xc13_5.q) v(xcore.xarray.xc13_6.q) v(xcore.xarray.xc13_7.q) v(xcore.xarray.xc13_8.q) v(xcore.xarray.xc13_9.q) v(xcore.xarray.xc13_10.q) v(xcore.xarray.xc13_11.q) v(xcore.xarray.xc13_12.q) v(xcore.xarray.xc13_13.q) v(xcore.xarray.xc13_14.q) v(xcore.xarray.xc13_15.q)
-+ v(xcore.xarray.xc14_0.q) v(xcore.xarray.xc14_1.q) v(xcore.xarray.xc14_2.q) v(xcore.xarray.xc14_3.q) v(xcore.xarray.xc14_4.q) v(xcore.xarray.xc14_5.q) v(xcore.xarray.xc14_6.q) v(xcore.xarray.xc14_7.q) v(xcore.xarray.xc14_8.q) v(xcore.xarray.xc14_9.q) v(xcore.xarray.xc14_10.q) v(xcore.xarray.xc14_11.q) v(xcore.xarray.xc14_12.q) v(xcore.xarray.xc14_13.q) v(xcore.xarray.xc14_14.q) v(xcore.xarray.xc14_15.q)
-+ v(xcore.xarray.xc15_0.q) v(xcore.xarray.xc15_1.q) v(xcore.xarray.xc15_2.q) v(xcore.xarray.xc15_3.q) v(xcore.xarray.xc15_4.q) v(xcore.xarray.xc15_5.q) v(xcore.xarray.xc15_6.q) v(xcore.xarray.xc15_7.q) v(xcore.xarray.xc15_8.q) v(xcore.xarray.xc15_9.q) v(xcore.xarray.xc15_10.q) v(xcore.xarray.xc15_11.q) v(xcore.xarray.xc15_12.q) v(xcore.xarray.xc15_13.q) v(xcore.xarray.xc15_14.q) v(xcore.xarray.xc15_15.q)
++ v(xcore.xarray.xc0_0_q) v(xcore.xarray.xc0_1_q) v(xcore.xarray.xc0_2_q) v(xcore.xarray.xc0_3_q) v(xcore.xarray.xc0_4_q) v(xcore.xarray.xc0_5_q) v(xcore.xarray.xc0_6_q) v(xcore.xarray.xc0_7_q) v(xcore.xarray.xc0_8_q) v(xcore.xarray.xc0_9_q) v(xcore.xarray.xc0_10_q) v(xcore.xarray.xc0_11_q) v(xcore.xarray.xc0_12_q) v(xcore.xarray.xc0_13_q) v(xcore.xarray.xc0_14_q) v(xcore.xarray.xc0_15_q)
++ v(xcore.xarray.xc1_0_q) v(xcore.xarray.xc1_1_q) v(xcore.xarray.xc1_2_q) v(xcore.xarray.xc1_3_q) v(xcore.xarray.xc1_4_q) v(xcore.xarray.xc1_5_q) v(xcore.xarray.xc1_6_q) v(xcore.xarray.xc1_7_q) v(xcore.xarray.xc1_8_q) v(xcore.xarray.xc1_9_q) v(xcore.xarray.xc1_10_q) v(xcore.xarray.xc1_11_q) v(xcore.xarray.xc1_12_q) v(xcore.xarray.xc1_13_q) v(xcore.xarray.xc1_14_q) v(xcore.xarray.xc1_15_q)
++ v(xcore.xarray.xc2_0_q) v(xcore.xarray.xc2_1_q) v(xcore.xarray.xc2_2_q) v(xcore.xarray.xc2_3_q) v(xcore.xarray.xc2_4_q) v(xcore.xarray.xc2_5_q) v(xcore.xarray.xc2_6_q) v(xcore.xarray.xc2_7_q) v(xcore.xarray.xc2_8_q) v(xcore.xarray.xc2_9_q) v(xcore.xarray.xc2_10_q) v(xcore.xarray.xc2_11_q) v(xcore.xarray.xc2_12_q) v(xcore.xarray.xc2_13_q) v(xcore.xarray.xc2_14_q) v(xcore.xarray.xc2_15_q)
++ v(xcore.xarray.xc3_0_q) v(xcore.xarray.xc3_1_q) v(xcore.xarray.xc3_2_q) v(xcore.xarray.xc3_3_q) v(xcore.xarray.xc3_4_q) v(xcore.xarray.xc3_5_q) v(xcore.xarray.xc3_6_q) v(xcore.xarray.xc3_7_q) v(xcore.xarray.xc3_8_q) v(xcore.xarray.xc3_9_q) v(xcore.xarray.xc3_10_q) v(xcore.xarray.xc3_11_q) v(xcore.xarray.xc3_12_q) v(xcore.xarray.xc3_13_q) v(xcore.xarray.xc3_14_q) v(xcore.xarray.xc3_15_q)
++ v(xcore.xarray.xc4_0_q) v(xcore.xarray.xc4_1_q) v(xcore.xarray.xc4_2_q) v(xcore.xarray.xc4_3_q) v(xcore.xarray.xc4_4_q) v(xcore.xarray.xc4_5_q) v(xcore.xarray.xc4_6_q) v(xcore.xarray.xc4_7_q) v(xcore.xarray.xc4_8_q) v(xcore.xarray.xc4_9_q) v(xcore.xarray.xc4_10_q) v(xcore.xarray.xc4_11_q) v(xcore.xarray.xc4_12_q) v(xcore.xarray.xc4_13_q) v(xcore.xarray.xc4_14_q) v(xcore.xarray.xc4_15_q)
++ v(xcore.xarray.xc5_0_q) v(xcore.xarray.xc5_1_q) v(xcore.xarray.xc5_2_q) v(xcore.xarray.xc5_3_q) v(xcore.xarray.xc5_4_q) v(xcore.xarray.xc5_5_q) v(xcore.xarray.xc5_6_q) v(xcore.xarray.xc5_7_q) v(xcore.xarray.xc5_8_q) v(xcore.xarray.xc5_9_q) v(xcore.xarray.xc5_10_q) v(xcore.xarray.xc5_11_q) v(xcore.xarray.xc5_12_q) v(xcore.xarray.xc5_13_q) v(xcore.xarray.xc5_14_q) v(xcore.xarray.xc5_15_q)
++ v(xcore.xarray.xc6_0_q) v(xcore.xarray.xc6_1_q) v(xcore.xarray.xc6_2_q) v(xcore.xarray.xc6_3_q) v(xcore.xarray.xc6_4_q) v(xcore.xarray.xc6_5_q) v(xcore.xarray.xc6_6_q) v(xcore.xarray.xc6_7_q) v(xcore.xarray.xc6_8_q) v(xcore.xarray.xc6_9_q) v(xcore.xarray.xc6_10_q) v(xcore.xarray.xc6_11_q) v(xcore.xarray.xc6_12_q) v(xcore.xarray.xc6_13_q) v(xcore.xarray.xc6_14_q) v(xcore.xarray.xc6_15_q)
++ v(xcore.xarray.xc7_0_q) v(xcore.xarray.xc7_1_q) v(xcore.xarray.xc7_2_q) v(xcore.xarray.xc7_3_q) v(xcore.xarray.xc7_4_q) v(xcore.xarray.xc7_5_q) v(xcore.xarray.xc7_6_q) v(xcore.xarray.xc7_7_q) v(xcore.xarray.xc7_8_q) v(xcore.xarray.xc7_9_q) v(xcore.xarray.xc7_10_q) v(xcore.xarray.xc7_11_q) v(xcore.xarray.xc7_12_q) v(xcore.xarray.xc7_13_q) v(xcore.xarray.xc7_14_q) v(xcore.xarray.xc7_15_q)
++ v(xcore.xarray.xc8_0_q) v(xcore.xarray.xc8_1_q) v(xcore.xarray.xc8_2_q) v(xcore.xarray.xc8_3_q) v(xcore.xarray.xc8_4_q) v(xcore.xarray.xc8_5_q) v(xcore.xarray.xc8_6_q) v(xcore.xarray.xc8_7_q) v(xcore.xarray.xc8_8_q) v(xcore.xarray.xc8_9_q) v(xcore.xarray.xc8_10_q) v(xcore.xarray.xc8_11_q) v(xcore.xarray.xc8_12_q) v(xcore.xarray.xc8_13_q) v(xcore.xarray.xc8_14_q) v(xcore.xarray.xc8_15_q)
++ v(xcore.xarray.xc9_0_q) v(xcore.xarray.xc9_1_q) v(xcore.xarray.xc9_2_q) v(xcore.xarray.xc9_3_q) v(xcore.xarray.xc9_4_q) v(xcore.xarray.xc9_5_q) v(xcore.xarray.xc9_6_q) v(xcore.xarray.xc9_7_q) v(xcore.xarray.xc9_8_q) v(xcore.xarray.xc9_9_q) v(xcore.xarray.xc9_10_q) v(xcore.xarray.xc9_11_q) v(xcore.xarray.xc9_12_q) v(xcore.xarray.xc9_13_q) v(xcore.xarray.xc9_14_q) v(xcore.xarray.xc9_15_q)
++ v(xcore.xarray.xc10_0_q) v(xcore.xarray.xc10_1_q) v(xcore.xarray.xc10_2_q) v(xcore.xarray.xc10_3_q) v(xcore.xarray.xc10_4_q) v(xcore.xarray.xc10_5_q) v(xcore.xarray.xc10_6_q) v(xcore.xarray.xc10_7_q) v(xcore.xarray.xc10_8_q) v(xcore.xarray.xc10_9_q) v(xcore.xarray.xc10_10_q) v(xcore.xarray.xc10_11_q) v(xcore.xarray.xc10_12_q) v(xcore.xarray.xc10_13_q) v(xcore.xarray.xc10_14_q) v(xcore.xarray.xc10_15_q)
++ v(xcore.xarray.xc11_0_q) v(xcore.xarray.xc11_1_q) v(xcore.xarray.xc11_2_q) v(xcore.xarray.xc11_3_q) v(xcore.xarray.xc11_4_q) v(xcore.xarray.xc11_5_q) v(xcore.xarray.xc11_6_q) v(xcore.xarray.xc11_7_q) v(xcore.xarray.xc11_8_q) v(xcore.xarray.xc11_9_q) v(xcore.xarray.xc11_10_q) v(xcore.xarray.xc11_11_q) v(xcore.xarray.xc11_12_q) v(xcore.xarray.xc11_13_q) v(xcore.xarray.xc11_14_q) v(xcore.xarray.xc11_15_q)
++ v(xcore.xarray.xc12_0_q) v(xcore.xarray.xc12_1_q) v(xcore.xarray.xc12_2_q) v(xcore.xarray.xc12_3_q) v(xcore.xarray.xc12_4_q) v(xcore.xarray.xc12_5_q) v(xcore.xarray.xc12_6_q) v(xcore.xarray.xc12_7_q) v(xcore.xarray.xc12_8_q) v(xcore.xarray.xc12_9_q) v(xcore.xarray.xc12_10_q) v(xcore.xarray.xc12_11_q) v(xcore.xarray.xc12_12_q) v(xcore.xarray.xc12_13_q) v(xcore.xarray.xc12_14_q) v(xcore.xarray.xc12_15_q)
++ v(xcore.xarray.xc13_0_q) v(xcore.xarray.xc13_1_q) v(xcore.xarray.xc13_2_q) v(xcore.xarray.xc13_3_q) v(xcore.xarray.xc13_4_q) v(xcore.xarray.xc13_5_q) v(xcore.xarray.xc13_6_q) v(xcore.xarray.xc13_7_q) v(xcore.xarray.xc13_8_q) v(xcore.xarray.xc13_9_q) v(xcore.xarray.xc13_10_q) v(xcore.xarray.xc13_11_q) v(xcore.xarray.xc13_12_q) v(xcore.xarray.xc13_13_q) v(xcore.xarray.xc13_14_q) v(xcore.xarray.xc13_15_q)
++ v(xcore.xarray.xc14_0_q) v(xcore.xarray.xc14_1_q) v(xcore.xarray.xc14_2_q) v(xcore.xarray.xc14_3_q) v(xcore.xarray.xc14_4_q) v(xcore.xarray.xc14_5_q) v(xcore.xarray.xc14_6_q) v(xcore.xarray.xc14_7_q) v(xcore.xarray.xc14_8_q) v(xcore.xarray.xc14_9_q) v(xcore.xarray.xc14_10_q) v(xcore.xarray.xc14_11_q) v(xcore.xarray.xc14_12_q) v(xcore.xarray.xc14_13_q) v(xcore.xarray.xc14_14_q) v(xcore.xarray.xc14_15_q)
++ v(xcore.xarray.xc15_0_q) v(xcore.xarray.xc15_1_q) v(xcore.xarray.xc15_2_q) v(xcore.xarray.xc15_3_q) v(xcore.xarray.xc15_4_q) v(xcore.xarray.xc15_5_q) v(xcore.xarray.xc15_6_q) v(xcore.xarray.xc15_7_q) v(xcore.xarray.xc15_8_q) v(xcore.xarray.xc15_9_q) v(xcore.xarray.xc15_10_q) v(xcore.xarray.xc15_11_q) v(xcore.xarray.xc15_12_q) v(xcore.xarray.xc15_13_q) v(xcore.xarray.xc15_14_q) v(xcore.xarray.xc15_15_q)
 
 * the run: asleep from 16 ns, clock train from 1 us, wake-up rise R' at
 * 1210 ns with word 11, a read of word 5 at R' + 10 ns, PD again before
@@ -26,8 +26,8 @@ let vth = v(vref)[0] / 2
 let sample = vector(length(time))
 let last = length(time) - 1
 
-* cell states at the start, at the end of power-down, after the wake-up
-* read and at the end
+* cell states (nodes of the extracted array) at the start, at the end of
+* power-down, after the wake-up read and at the end
 let after_sleep = time ge 1200n
 let at_sleep_end = vecmin(after_sleep * sample + (1 - after_sleep) * last)
 let after_wake = time ge 1220n
@@ -37,7 +37,7 @@ let wake_flips = 0
 let entry_flips = 0
 foreach r 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
   foreach c 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15
-    let cell = v(xcore.xarray.xc{$r}_{$c}.q) gt vth
+    let cell = v(xcore.xarray.xc{$r}_{$c}_q) gt vth
     let sleep_flips = sleep_flips + abs(cell[0] - cell[at_sleep_end])
     let wake_flips = wake_flips + abs(cell[at_sleep_end] - cell[at_wake_end])
     let entry_flips = entry_flips + abs(cell[at_wake_end] - cell[last])

@@ -1,4 +1,4 @@
-periphsense bitcell write margin: BL ramped down against BLB at vdd
+periphsense bitcell write margin, in its tile: BL ramped down against BLB at vdd
 
 * the wordline driver runs on vddp, which dips while the header supplies
 * precharge; the macro bench with the extracted slice showed 65.8 mV at ff
@@ -17,17 +17,18 @@ rbitline bl_in bl 1
 vbitlineb blb_in 0 {vdd}
 rbitlineb blb_in blb 1
 
-xcell bl blb wl vdd 0 ps_bitcell
+xtile bl blb wl vdd 0 ps_bittile
 
-.ic v(xcell.q)={vdd} v(xcell.qb)=0
+* storage nodes as named in the extracted tile
+.ic v(xtile.xcell_q)={vdd} v(xtile.xcell_qb)=0
 
 .control
-save v(bl) v(xcell.q) v(xcell.qb)
+save v(bl) v(xtile.xcell_q) v(xtile.xcell_qb)
 tran 50p 102n 0 50p
 
 * no value is set before the measure, so a cell that never flips leaves
 * flip_bl undefined and the margin line stops the run with an error
-meas tran flip_bl find v(bl) when v(xcell.q)=v(xcell.qb) cross=1
+meas tran flip_bl find v(bl) when v(xtile.xcell_q)=v(xtile.xcell_qb) cross=1
 let margin_mv = 1000 * flip_bl
 print margin_mv
 .endc

@@ -5,9 +5,11 @@ The five corners of the specification pair process with one supply and one
 temperature each. The crossings below are the cases of the specification's
 ranges that they leave out. Each block's shortest testbench ran once at each
 crossing, with the extracted column slice wherever the slice is in the bench
-(macro, sleep and offset; ncurve and wmargin simulate the schematic cell),
-in ``make -j3 crossings`` of this revision (logs in build/crossings/). The runs
-are outside CI.
+(macro, sleep and offset; ncurve and wmargin then simulated the schematic
+cell), in ``make -j3 crossings`` of an earlier revision, before the array and
+the cell were drawn (logs in build/crossings/). The runs are outside CI. The
+cell benches were rerun on the drawn tile; their figures are in the last
+section.
 
 .. list-table::
    :header-rows: 1
@@ -194,3 +196,44 @@ clock fall + 0.2 ns and HDR_OFF and CLAMP from sources.
 Every row met its limit at every crossing. At ss_bcs the bitlines and the
 amplifier inputs are still charging at the wake-up rise, as at ss and fs in
 the whole run, and the wake-up read is right.
+
+Cell benches on the drawn tile
+------------------------------
+
+Once the bitcell was drawn, the ncurve and wmargin benches simulate the
+Magic extraction of the drawn tile (ps_bitcell with its well and substrate
+ties, wiring capacitance and no wiring resistance). Both were rerun at the
+four crossings (``make -j3`` of the eight crossing/CROSSING/ncurve and
+crossing/CROSSING/wmargin targets of this revision, outside CI), 30
+fixed-seed samples each. The first table keeps the schematic cell's figures.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 28 18 18 18 18
+
+   * - figure (limit), extracted tile
+     - ff_low
+     - ff_cold
+     - ss_bcs
+     - ff_wcs
+   * - read SVNM, mean - 3 sigma (at least 100 mV)
+     - 346.5 mV
+     - 429.4 mV
+     - 396.2 mV
+     - 411.4 mV
+   * - write-trip current, mean + 3 sigma (at most -5 uA)
+     - -23.1 uA
+     - -43.1 uA
+     - -12.3 uA
+     - -41.3 uA
+   * - write margin, mean - 3 sigma (at least 50 mV)
+     - 171.6 mV
+     - 263.4 mV
+     - 119.2 mV
+     - 274.6 mV
+
+Every row met its limit at every crossing. The read SVNM and write-trip
+current move by less than 2 % from the schematic cell; the write margin is
+8 to 12 mV higher. The extraction gives the devices their drawn diffusion
+areas and perimeters and adds 3.70 fF of wiring; these runs do not separate
+the two causes.

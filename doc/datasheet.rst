@@ -563,10 +563,48 @@ The column slice (precharge, write driver, sense amplifier with isolation
 and SR latch) is drawn in Magic from layout/ps_colslice.tcl, 9.6 by 20.6 um.
 Its input pair is common-centroid, two columns of two fingers, with dummy
 poly. It passes DRC and LVS in its own sign-off configuration, and every
-testbench of the macro simulates its extraction. The other blocks are not
-drawn.
+testbench of the macro simulates its extraction.
 
 .. image:: ps_colslice.png
+
+The bitcell is drawn from layout/ps_bitcell.tcl at a 2.40 um column pitch
+(four columns fill the slice's 9.6 um) and a 2.57 um row pitch, 6.17 um2,
+with the schematic's sizes (pull-down 0.70, pass gate 0.32, pull-up 0.30, L
+0.13 um). It tiles mirrored in x and y, sharing bitline contacts, the VSS
+rail on Metal3 and the VDD rail on Metal1 with its neighbours; BL and BLB
+are on Metal2, and the wordline's poly is contacted in every cell to a
+Metal3 strap. The n-well runs along the rows, so the ties sit in a tie
+column 0.95 um wide at each end of every row. The bit tile (the cell with
+its ties, 11.43 um2) and the 16 by 16 array (40.30 by 41.50 um, 1672.45 um2)
+each pass DRC and LVS in their own configurations (signoff run of the
+sign-off configurations of ps_bittile and ps_array). The cell benches
+simulate the extracted tile, and every bench of the macro the extracted
+array. Extracted wiring against the typed loads that it replaced:
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 30 30
+
+   * - net
+     - extracted (Magic, wiring only)
+     - typed before
+   * - bitline, edge column (BL0, BL15)
+     - 9.32 and 9.31 fF
+     - 5.12 fF
+   * - bitline, inner column
+     - 8.65 to 8.68 fF
+     - 5.12 fF
+   * - wordline, edge row (WL0, WL15)
+     - 12.02 fF
+     - 7.68 fF
+   * - wordline, inner row (WL7, WL8)
+     - 14.24 fF
+     - 7.68 fF
+
+The other blocks are not drawn yet; ps_core types the wiring between
+blocks from the floorplan, each run with its length.
+
+.. image:: ps_array.png
 
 Stability and start-up
 ----------------------

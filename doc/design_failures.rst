@@ -259,3 +259,118 @@ the wordline went off after SAE had already counted that read. It is now
 taken at the second crossing.
 With the fault the model follows the column (t_half 0.438 ns against 0.445
 ns), as it should, and the macro's bitline_fall row catches the fault.
+
+Bitcell n-well across a 2.4 um column
+-------------------------------------
+
+The plan put the bitcell's ties in strap rows across the array, which needs
+the n-well to run down each column. In a cell 2.4 um wide, a well holding
+both pull-ups, with its enclosure of their diffusion and its space to the
+N+ of the pull-downs and pass gates on both sides (NWell rules in section
+5.1 of "SG13G2 Open Source Layout Rules"), does not fit. The well now runs
+along the rows, in bands that two mirrored rows share, and the ties sit in
+a tie column 0.95 um wide at each end of every row. The widest N+ distance
+to a substrate tie is then 19.61 um in the array (limit 20 um of LU.b,
+`make kitrules`), and the array is 40.30 by 41.50 um, of which the cells
+take 38.40 by 41.12 um. The design review records the change.
+
+Stored words of the extracted array
+-----------------------------------
+
+Magic's extraction of the drawn array is flat, so the storage node of cell
+r, c is xcR_C_q, not xcR_C.q as in the schematic array. With the old names,
+the .ic lines of ps_array_preload.inc and the probes of the sleep bench's
+retention check named no node of the extracted array. `netlist/ps_array.tcl`
+now types the extracted names, the tile benches use xcell_q and xcell_qb,
+and the retention check reads the extracted nodes (the sleep measure's tests
+were updated to match). The array's own bench reads words 0 and 15 through
+columns 0 and 15 from the stored words and checks the read cells by these
+names, so a wrong name stops its run.
+
+The README's first command without the drawn blocks
+---------------------------------------------------
+
+On a fresh clone, `make` stopped with "SIGNOFF ERROR: schematic of
+ps_colslice: there is no file build/lvs/ps_colslice.spice", because the
+default target built the netlists and not the drawn slice that the macro's
+configuration reads. `make` now builds the netlists, the drawn blocks, the
+flow and the co-simulation before the macro run. `tools/buildcheck.tcl`, run
+by CI before the tests, asks make which files the first command and `make
+test` would consider, and fails if a file that a configuration names is not
+among them.
+
+The stock flow under make -j
+----------------------------
+
+`make -j4 netlists layout flow cosim` on a fresh clone stopped in the flow
+with "No rule to make target ... 2_1_floorplan.sdc": the jobserver of the
+project's make reached the stock flow's own make, whose steps then ran side
+by side and out of order. `flow/run.tcl` now clears MAKEFLAGS, MFLAGS and
+MAKELEVEL before it starts the flow, and the same command on a fresh copy
+built the routed netlist (35 s).
+
+Tier-3 bitline fall with the drawn array
+----------------------------------------
+
+With the extracted array in the macro, column 15 (tier 3) read its bitline
+fall to vdd/2 in 0.344 ns at tt, against 0.3 ns for bitline_fall; column 0
+read 0.218 ns (macro at tt, `signoff sim signoff/periphsense.toml macro
+--corner tt`, extracted array and slice). The drawn bitline carries 9.3 fF of
+wiring instead of the typed 5.12 fF, the run to tier 3 was typed at 16.41 fF,
+and the slopes of the two columns put about 30 fF on column 0's bitline, of
+which some 19 fF are the slice's own (the amplifier input through its
+isolation, the precharge and write-driver drains). The attempts below are
+ngspice runs of a copy of the macro run's deck at tt with the loads or
+device widths edited, on the same extracted array and slice.
+
+1. The passing lines spread over the 9.6 um of a slice at the widest pitch
+   each tier leaves, from a Magic extraction of 20.6 um of 0.2 um Metal5
+   lines over the Metal4 sheet with their neighbours: 3.24 fF a tier at a
+   1.6 um pitch over tier 0, 2.89 fF at 2.4 um over tier 1, 2.71 fF at 4.8
+   um over tier 2; tier 3's run falls from 16.41 to 11.28 fF. Column 15:
+   0.305 ns.
+2. As 1, with the wordline driver's pull-up at 3.0 um instead of 2.0 um:
+   0.294 ns.
+3. As 1, with the pull-up at 4.0 um and the pull-down at 1.5 um: 0.291 ns,
+   and 0.288 ns with the row NAND3's pull-downs at 1.35 um as well. The
+   same deck at tt and 85 C (the row read_access_hot) did not finish in 30
+   minutes with the pull-up in two fingers of 2.0 um, nor with 3.5 um in two
+   fingers, while 3.0 um in two fingers and 4.0 um in four fingers of 1.0 um
+   each finished in about 9 minutes. With four fingers and the pull-down
+   kept at 1.0 um, column 15 reads 0.289 ns at tt.
+
+The third in four fingers is kept, without the NAND3 change (3 ps for three
+more wide devices in every row). The wordline rises in about 0.1 ns; the
+rest of the fall is the cell current into the bitline's capacitance, so a
+stronger driver gains little more. The whole run's figure is in the
+README. A pass gate of 0.40 um would give 0.275
+ns (0.263 ns with the 3.0 um pull-up), but the drawn cell has no room for it
+at a 2.4 um pitch (the pass-gate strip would meet the pull-down's gate), and
+every cell row would have to be proved again; the margin of bitline_fall is
+3 % until then.
+
+SAE to Q with the typed wiring
+------------------------------
+
+The stretch row sae_to_output (at most 0.8 ns at tt) read 0.759 ns in the
+last whole run, and 0.875 ns once ps_core typed its wiring and the macro
+simulated the extracted array (macro at tt on this revision). A stretch row
+gates nothing, so `signoff` prints the miss as a note; signoff/pending
+lists it under a key of the project's own. Runs of a copy of the macro
+run's deck at tt:
+
+- With the typed SA_Q wiring taken out (diagnostic only): 0.813 ns, so the
+  SA_Q lines cost about 62 ps and something else about 54 ps.
+- With the SAE driver of ps_phase at 9.0 / 4.5 um instead of 6.0 / 3.0 um
+  (attempt 1): 0.865 ns.
+- With the Q hold latch's output stage at 3.0 / 1.5 um instead of 2.0 / 1.0
+  um (attempt 2): 0.883 ns, slower, because its larger gates load the
+  latch node.
+- With the hold latches beside their slices in four tiers, which the plan
+  for the Q hold row allows, so that SA_Q is 5 um long and the Q lines
+  carry the run to the pins (attempt 3): 0.841 ns.
+
+None meets 0.8 ns, and none is kept: the slice's output buffer (1.2 / 0.6
+um in the drawn slice) drives SA_Q, and the drawn Q hold row decides where
+the latches sit. The row stays in signoff/pending with 0.875 ns, and the
+best attempt's 0.841 ns, until the Q hold row is drawn.

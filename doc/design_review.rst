@@ -305,7 +305,9 @@ wherever the slice is in it.
        rebuilds.
      - the fault check of the whole run: wlen_clamp_polarity fails
        function_typical (72 wrong bits at tt) and inp_stub fails
-       offset_nominal; precharge_clk is a listed miss.
+       offset_nominal. precharge_clk was a listed miss in signoff/pending
+       when this row was written; the whole run of the next landing catches
+       it by bitline_fall (0.691 ns at tt).
 
 Review of the sequencer, the model and the datasheet
 ----------------------------------------------------
@@ -413,3 +415,116 @@ with the extracted slice wherever the slice is in the bench.
      - minor
      - The datasheet gives them from sweeps at ss and ff.
      - make timing (datasheet).
+
+Review of the second landing and of the drawn-core plan
+-------------------------------------------------------
+
+The second landing was read as a design review: the sign-off report of a
+fresh clone, the slice's layout, a read at tt, the netlists of ps_core and
+of the bitcell, and the fault patches. Then the plan for the drawn core was
+read for faults between its parts. The cases and their fixes are below; the
+figures name their runs. "Macro at tt" is ``signoff sim
+signoff/periphsense.toml macro --corner tt`` on this revision, with the
+extracted array and slice and every other block schematic.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - The header of tests/faults/precharge_clk.patch and this review still
+       called precharge_clk a listed miss in signoff/pending, which it no
+       longer was: the whole run catches it by bitline_fall (0.691 ns at tt).
+     - minor
+     - Both corrected (m13 above).
+     - The patch header; the fault check of the whole run.
+   * - R2
+     - Active power rose from 271.3 uW on the schematic to 353.5 uW with the
+       extracted slice, the wider pass gate, the faster SAE driver and the
+       larger hold latch, and no document said where the energy of a read
+       goes.
+     - serious
+     - `make power` runs the macro's read sequence at tt with a current
+       probe on every supply pin of ps_core's blocks, and a second run with
+       the slice's schematic hierarchy for the shares of its parts. The
+       same bench on the two earlier revisions reproduces 271.31 and 353.54
+       uW to the digit; the datasheet's power section gives the three
+       tables, the cause of each rise and the block to cut first.
+     - Datasheet, "Active power by block" (outside CI); tests of the
+       power script in tcltest.
+   * - R3
+     - ps_core typed no wire load between its blocks, so access, SAE to Q
+       and active power were optimistic by that wiring.
+     - serious
+     - ps_core types every run between blocks from the floorplan, with its
+       length in a comment: bitlines to their tiers, SAE, PRE_N and WEN
+       (71.8 um), LE and LE_N (100 um), WLEN and CLAMP (51.1 um), HOLD,
+       the address lines, D and SA_Q to each tier. The predecode lines are
+       typed in ps_rowdec.
+     - Every macro row, with the loads in place.
+   * - R4
+     - `make` on a fresh clone stopped with "SIGNOFF ERROR: schematic of
+       ps_colslice: there is no file build/lvs/ps_colslice.spice".
+     - serious
+     - The default target builds the netlists, the drawn blocks, the flow
+       and the co-simulation first. tools/buildcheck.tcl runs in CI before
+       the tests and fails if make would not consider every file that the
+       macro's configuration (for `make`) or any configuration (for
+       `make test`) names.
+     - The check in CI, with its tests.
+   * - D1
+     - The offset, model and slice benches load the bitline with the slice
+       alone, short of a tier-3 bitline, and t_half was measured on column
+       0 only.
+     - serious
+     - ps_colslice stays a listed cell with its own layout; the slice
+       benches take the tier-3 load in benches/bitline_load.inc (the drawn
+       array's 9.3 fF of bitline wiring and the run to tier 3); the macro
+       measures t_half on columns 0 and 15 and bitline_fall holds at the
+       worse.
+     - offset_sigma, offset_nominal, model rows, bitline_fall.
+   * - D4
+     - A bitcell without its own well tie fails as an analog block alone,
+       and the cell benches would simulate pull-ups whose well reaches no
+       tie.
+     - serious
+     - The cell is signed off and simulated inside ps_bittile, which holds
+       its ties (`signoff/ps_bittile.toml`, row read_current); the ncurve
+       and wmargin benches simulate the extracted tile. The rule script
+       runs on the slice, the tile and the array (`make kitrules`).
+     - ps_bittile and ps_array configurations; the rule script.
+   * - D5
+     - The extracted array enters the 14 macro, decode and sleep runs.
+     - serious
+     - One macro run at tt with the extracted array was timed before the
+       swap: 8.2 min for each of its three runs side by side (tt, tt at
+       1.08 V, tt at 85 C), against 4.8 to 9.3 min for the macro runs of
+       the last whole run. The whole run's time is in the README.
+     - CI time in the README.
+   * - A1
+     - The plan's strap rows need the n-well to run down each column,
+       which a 2.4 um cell cannot hold with the NWell rules on both sides.
+     - serious
+     - The well runs along the rows, shared by mirrored rows, and a tie
+       column 0.95 um wide at each end of every row holds the substrate
+       and well ties (array 40.30 by 41.50 um). The widest N+ distance to
+       a substrate tie is 19.61 um (limit 20 um).
+     - The rule script on the array; the array's DRC and LVS.
+   * - A2
+     - With the drawn array (9.3 fF of bitline wiring against the typed
+       5.12 fF) and the run to tier 3 typed at 16.41 fF, column 15's bitline
+       fell to vdd/2 in 0.344 ns at tt (macro at tt), past the 0.3 ns of
+       bitline_fall.
+     - serious
+     - The passing bitlines spread over the slice's width at the widest
+       pitch each tier leaves, from a Magic extraction of the Metal5 lines
+       over the Metal4 sheet (tier 3's run 11.28 fF), and the wordline
+       driver's pull-up is 4.0 um in four fingers: 0.289 ns at tt (a copy
+       of the macro run's deck). The attempts are in the design-failure
+       notes.
+     - bitline_fall at tt, on column 15.

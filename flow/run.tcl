@@ -17,7 +17,12 @@ set make [list make -C $::env(FLOW_HOME) \
   DESIGN_CONFIG=[file join $root flow config.mk] \
   WORK_HOME=$work FLOW_VARIANT=base]
 
-# stock flow
+# stock flow, one step at a time: under `make -j` the jobserver of the
+# project's make reaches the flow's own make, whose steps then race (a
+# floorplan step started before its inputs were written)
+foreach name {MAKEFLAGS MFLAGS MAKELEVEL} {
+  unset -nocomplain ::env($name)
+}
 exec {*}$make $target >@ stdout 2>@ stderr
 if {$target ne "finish"} {
   exit 0

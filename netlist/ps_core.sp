@@ -87,4 +87,118 @@ xhold12 SA_Q12 HOLD Q12 VDD VSS ps_qhold
 xhold13 SA_Q13 HOLD Q13 VDD VSS ps_qhold
 xhold14 SA_Q14 HOLD Q14 VDD VSS ps_qhold
 xhold15 SA_Q15 HOLD Q15 VDD VSS ps_qhold
+
+* Wiring between blocks, typed until the core is drawn. Lengths come from the
+* floorplan of the drawn core, at 0.2 fF/um on Metal2 and Metal3. The wiring
+* inside the array and the slices is in their extractions.
+
+* bitlines from the array's edge to the slices: 5 um down the jog channel and
+* 2.4 um across for each tier at 0.2 fF/um, then 20.6 um of Metal5 over the
+* grounded Metal4 sheet for each tier passed; column c sits in tier c mod 4.
+* The passing lines spread over the 9.6 um of a slice at the widest pitch its
+* tier leaves: six lines at 1.6 um over tier 0 (3.24 fF a line), four at 2.4
+* um over tier 1 (2.89 fF) and two at 4.8 um over tier 2 (2.71 fF), each the
+* Magic extraction of 20.6 um of 0.2 um Metal5 lines over the sheet with
+* their neighbours; at the 0.8 um pitch of a bunched bundle a tier cost 4.66
+* fF, and tier 3's 16.41 fF slowed the fall of its bitlines past the 0.3 ns
+* of bitline_fall
+cw_bl0 BL0 VSS 1.00f
+cw_blb0 BLB0 VSS 1.00f
+cw_bl1 BL1 VSS 4.72f
+cw_blb1 BLB1 VSS 4.72f
+cw_bl2 BL2 VSS 8.09f
+cw_blb2 BLB2 VSS 8.09f
+cw_bl3 BL3 VSS 11.28f
+cw_blb3 BLB3 VSS 11.28f
+cw_bl4 BL4 VSS 1.00f
+cw_blb4 BLB4 VSS 1.00f
+cw_bl5 BL5 VSS 4.72f
+cw_blb5 BLB5 VSS 4.72f
+cw_bl6 BL6 VSS 8.09f
+cw_blb6 BLB6 VSS 8.09f
+cw_bl7 BL7 VSS 11.28f
+cw_blb7 BLB7 VSS 11.28f
+cw_bl8 BL8 VSS 1.00f
+cw_blb8 BLB8 VSS 1.00f
+cw_bl9 BL9 VSS 4.72f
+cw_blb9 BLB9 VSS 4.72f
+cw_bl10 BL10 VSS 8.09f
+cw_blb10 BLB10 VSS 8.09f
+cw_bl11 BL11 VSS 11.28f
+cw_blb11 BLB11 VSS 11.28f
+cw_bl12 BL12 VSS 1.00f
+cw_blb12 BLB12 VSS 1.00f
+cw_bl13 BL13 VSS 4.72f
+cw_blb13 BLB13 VSS 4.72f
+cw_bl14 BL14 VSS 8.09f
+cw_blb14 BLB14 VSS 8.09f
+cw_bl15 BL15 VSS 11.28f
+cw_blb15 BLB15 VSS 11.28f
+
+* The slices' full-width Metal3 tracks of SAE, PRE_N and WEN abut within a
+* tier, so each run is the spine down the tiers' edge and 10 um from the
+* control block, 71.8 um.
+cw_sae SAE VSS 14.36f
+cw_pre PRE_N VSS 14.36f
+cw_wen WEN VSS 14.36f
+
+* latch enables along 21 latches at a 4.8 um pitch, 100 um
+cw_le LE VSS 20.00f
+cw_le_n LE_N VSS 20.00f
+
+* WLEN and CLAMP along the 16 row slices at a 2.57 um pitch and 10 um from the
+* control block, 51.1 um; HOLD along 16 hold latches at the 2.4 um column
+* pitch and 10 um, 48.4 um
+cw_wlen WLEN VSS 10.22f
+cw_clamp CLAMP VSS 10.22f
+cw_hold HOLD VSS 9.68f
+
+* address latches to the predecoders in the control block, 15 um
+cw_a0 A0_Q VSS 3.00f
+cw_a0b A0_QB VSS 3.00f
+cw_a1 A1_Q VSS 3.00f
+cw_a1b A1_QB VSS 3.00f
+cw_a2 A2_Q VSS 3.00f
+cw_a2b A2_QB VSS 3.00f
+cw_a3 A3_Q VSS 3.00f
+cw_a3b A3_QB VSS 3.00f
+
+* data from the latches to each slice's D pin: 10 um out of the control block,
+* across to the slice (9.6 um a slice and 9.4 um to its pin), then up 20.6 um
+* for each tier below it
+cw_d0 D0_Q VSS 16.24f
+cw_d1 D1_Q VSS 12.12f
+cw_d2 D2_Q VSS 8.00f
+cw_d3 D3_Q VSS 3.88f
+cw_d4 D4_Q VSS 18.16f
+cw_d5 D5_Q VSS 14.04f
+cw_d6 D6_Q VSS 9.92f
+cw_d7 D7_Q VSS 5.80f
+cw_d8 D8_Q VSS 20.08f
+cw_d9 D9_Q VSS 15.96f
+cw_d10 D10_Q VSS 11.84f
+cw_d11 D11_Q VSS 7.72f
+cw_d12 D12_Q VSS 22.00f
+cw_d13 D13_Q VSS 17.88f
+cw_d14 D14_Q VSS 13.76f
+cw_d15 D15_Q VSS 9.64f
+
+* amplifier outputs down to the hold latches below the tiers: 20.6 um for each
+* tier below the slice, 3 um into the hold row and the jog to the column
+cw_q0 SA_Q0 VSS 13.02f
+cw_q1 SA_Q1 VSS 9.26f
+cw_q2 SA_Q2 VSS 5.62f
+cw_q3 SA_Q3 VSS 1.98f
+cw_q4 SA_Q4 VSS 13.02f
+cw_q5 SA_Q5 VSS 9.26f
+cw_q6 SA_Q6 VSS 5.62f
+cw_q7 SA_Q7 VSS 1.98f
+cw_q8 SA_Q8 VSS 13.02f
+cw_q9 SA_Q9 VSS 9.26f
+cw_q10 SA_Q10 VSS 5.62f
+cw_q11 SA_Q11 VSS 1.98f
+cw_q12 SA_Q12 VSS 13.02f
+cw_q13 SA_Q13 VSS 9.26f
+cw_q14 SA_Q14 VSS 5.62f
+cw_q15 SA_Q15 VSS 1.98f
 .ends

@@ -28,11 +28,12 @@ proc pwl {points} {
 }
 
 # options: valid {cycle bit time}, split {cycle bit mV}, wrong {cycle bit}, wordline on or off,
-# omit {node}, sae_delay ns, vref volts, ramp ns of the bitline fall, side that falls in cycle 3
-# (complement, as word 0x5555 stores it, or true)
+# omit {node}, sae_delay ns, vref volts, ramp ns of the bitline fall, ramp15 ns of the fall of
+# bit 15 in cycle 3, side that falls in cycle 3 in column 0 (complement, as word 0x5555 stores
+# it, or true)
 proc deck {path args} {
     global vdd words reads measure
-    set options [dict merge {valid {} split {} wrong {} omit {} sae_delay 5.4 vref 1.2 wordline on ramp 1.2 side complement} $args]
+    set options [dict merge {valid {} split {} wrong {} omit {} sae_delay 5.4 vref 1.2 wordline on ramp 1.2 ramp15 {} side complement} $args]
     set lines [list "known-answer deck of the macro measurement"]
     lappend lines "vvdd vdd 0 $vdd" "rload vdd 0 6k"
     lappend lines "vref vref 0 [dict get $options vref]" "rref vref 0 1meg"
@@ -81,12 +82,16 @@ proc deck {path args} {
         for {set k 0} {$k < 9} {incr k} {
             set rise [expr {10.0 * ($k + 1)}]
             set split 1000
-            if {$k == 2 && $b == 0} { set split 1200 }
+            if {$k == 2 && ($b == 0 || $b == 15)} { set split 1200 }
             foreach {key value} [dict get $options split] {
                 if {$key eq "$k $b"} { set split $value }
             }
             set bottom [expr {$vdd - $split / 1000.0}]
-            set ramp [list [expr {$rise + 0.3}] $vdd [expr {$rise + 0.3 + [dict get $options ramp]}] $bottom \
+            set length [dict get $options ramp]
+            if {$k == 2 && $b == 15 && [dict get $options ramp15] ne ""} {
+                set length [dict get $options ramp15]
+            }
+            set ramp [list [expr {$rise + 0.3}] $vdd [expr {$rise + 0.3 + $length}] $bottom \
                 [expr {$rise + 7.0}] $bottom [expr {$rise + 7.1}] $vdd]
             set flat [list [expr {$rise + 0.3}] $vdd [expr {$rise + 7.1}] $vdd]
             set falls [bit [lindex $words $k] $b]
@@ -177,6 +182,17 @@ test macro-3.1 {supply power, bitline fall and lowest vddp} -body {
 test macro-3.3 {a bitline fall twice as slow halves the slope and doubles t_half} -body {
     set figures [measure ramp 2.4]
     list [near [dict get $figures slope_mv_ns] -500 10] [near [dict get $figures t_half_ns] 1.2 0.02]
+} -result {1 1}
+
+test macro-3.6 {t_half is the slower of columns 0 and 15, column 15 slower} -body {
+    set figures [measure ramp15 2.4]
+    list [near [dict get $figures t_half_ns] 1.2 0.02] [near [dict get $figures t_half_col0_ns] 0.6 0.02] \
+        [near [dict get $figures t_half_col15_ns] 1.2 0.02] [near [dict get $figures slope_col15_mv_ns] -500 10]
+} -result {1 1 1 1}
+
+test macro-3.7 {t_half is the slower of columns 0 and 15, column 0 slower} -body {
+    set figures [measure ramp 2.4 ramp15 1.2]
+    list [near [dict get $figures t_half_ns] 1.2 0.02] [near [dict get $figures t_half_col15_ns] 0.6 0.02]
 } -result {1 1}
 
 test macro-3.4 {the true bitline falling is measured the same way} -body {

@@ -35,7 +35,7 @@ proc deck {path args} {
     for {set r 0} {$r < 16} {incr r} {
         for {set c 0} {$c < 16} {incr c} {
             set level [expr {(([word $r] >> $c) & 1) * $vdd}]
-            set node xcore.xarray.xc${r}_$c.q
+            set node xcore.xarray.xc${r}_${c}_q
             set source "v$r.$c $node 0 $level"
             if {$r == 3 && $c == 7} {
                 foreach part [dict get $options flip] {

@@ -5,6 +5,8 @@ import klayout.lay as lay
 
 gds, png, width = sys.argv[1], sys.argv[2], int(sys.argv[3])
 properties = sys.argv[4]
+# optional window x0,y0,x1,y1 in um; the whole cell by default
+window = [float(value) for value in sys.argv[5].split(",")] if len(sys.argv) > 5 else None
 
 view = lay.LayoutView()
 view.load_layout(gds, True)
@@ -23,6 +25,9 @@ while not layer.at_end():
     view.set_layer_properties(layer, entry)
     layer.next()
 
-box = view.active_cellview().cell.dbbox().enlarged(0.2, 0.2)
+if window:
+    box = db.DBox(*window)
+else:
+    box = view.active_cellview().cell.dbbox().enlarged(0.2, 0.2)
 view.zoom_box(box)
 view.save_image(png, width, int(width * box.height() / box.width()))

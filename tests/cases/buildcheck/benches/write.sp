@@ -1,0 +1,3 @@
+write deck of the build check
+.include ../build/flow/routed.cdl
+.end

@@ -176,8 +176,8 @@ the whole run.
 Two commands do all the setup on a fresh machine with the tools below:
 
 ```
-make        # builds the netlists and runs the macro testbench at typical, printing its figures
-make test   # draws the slice, runs the flow, rule script, tcltest, then `signoff run` whole on every configuration in signoff/
+make        # builds the netlists, draws the slice, tile and array, runs the flow, then the macro testbench at typical, printing its figures
+make test   # the same builds, the rule script, tcltest, then `signoff run` whole on every configuration in signoff/
 ```
 
 The project needs these tools of the machine, none of which it builds:
@@ -189,20 +189,22 @@ The project needs these tools of the machine, none of which it builds:
 | Icarus Verilog (iverilog, vvp) | the model, the sequencer's testbenches, the co-simulated sequencer |
 | OpenROAD flow scripts under `$FLOW_HOME`, with Yosys, OpenROAD and OpenSTA | ps_pmseq through the kit's stock flow (`make flow`) and its timing at the slow and fast corners |
 | xschem | netlists of the leaf cells |
-| Magic | draws the column slice from its Tcl script, and reads it for the rule script |
-| Magic, netgen, KLayout | the checks of the drawn slice that `signoff` runs |
+| Magic | draws the column slice, the bit tile and the array from their Tcl scripts, and reads them for the rule script |
+| Magic, netgen, KLayout | the checks of the drawn blocks that `signoff` runs |
 | `$PYTHON_EXE` with the klayout module, gnuplot | the plots (`make plots`); CI does not run them |
-| Tcl 8.6 with tcltest | the N-curve extractor, the model's block-run script, the sequencer and sweep scripts, the array generator, the rule script and their tests |
+| Tcl 8.6 with tcltest | the N-curve extractor, the model's block-run script, the sequencer and sweep scripts, the array generator, the rule script, the build check, the power script and their tests |
 | IHP SG13G2 under `$PDK_ROOT` | device models, standard cells, xschem symbols and Magic's device generators |
 
-`.ci/run` checks these, installs the distribution's packages it needs, and
-calls `make test`. Open items are listed in `signoff/pending`, which CI
+`.ci/run` checks these, installs the distribution's packages it needs, runs
+the build check (`tools/buildcheck.tcl`: make's dry run must consider every
+built file that the macro's configuration reads for `make`, and that any
+configuration reads for `make test`), and calls `make test`. Open items are listed in `signoff/pending`, which CI
 prints; while any row stands there the verdict is SIGNOFF OPEN, not a
 sign-off.
 
 Outside CI: `make -j2 twake` (t_wake at ss and sf), `make timing` (setup and
-hold at ss and ff), `make noise`, `make model-records`, `make plots` and
-`make -j3 crossings`. Their results are in the datasheet and in
+hold at ss and ff), `make noise`, `make model-records`, `make power` (active
+power by block at tt), `make plots` and `make -j3 crossings`. Their results are in the datasheet and in
 [doc/crossings.rst](doc/crossings.rst).
 
 ## Ports
@@ -253,16 +255,19 @@ at sf (`make -j2 twake`, extracted slice, ps_pmseq co-simulated).
 | macro | ps_core for 9 cycles from 16 stored words: checkerboard to word 0 and its inverse to word 15 with write-through checks, reads of 0, 15, 0, 15 (the address for the third read changes at the CLK fall), read of 0, write of its inverse to 0, read of 0; the bitline's fall of the first read | function_typical, function, bitline_split, bitline_split_low_supply, read_access_cold, read_access_hot, active_power, sae_to_output, bitline_fall |
 | decode | ps_core with 16 distinct words stored by .ic, read back at all 16 addresses | decode_all_words |
 | offset | ps_colslice with 16 idle cells on its bitlines, a 9-step search of the flipping split from each history, one mismatch sample a run, and one run with no mismatch | offset_sigma, offset_sigma_stretch, offset_nominal |
-| ncurve | ps_bitcell read N-curve and write-trip N-curve (wordline 80 mV below vdd, below the lowest VDDP of the macro), figures by tools/ncurve.tcl | read_svnm, write_trip_current |
-| wmargin | ps_bitcell with BL ramped down from vdd over 100 ns, BLB at vdd and the wordline 80 mV below vdd; the BL voltage where Q and QB cross | write_margin |
+| ncurve | the extracted bit tile's read N-curve and write-trip N-curve (wordline 80 mV below vdd, below the lowest VDDP of the macro), figures by tools/ncurve.tcl | read_svnm, write_trip_current |
+| wmargin | the extracted bit tile with BL ramped down from vdd over 100 ns, BLB at vdd and the wordline 80 mV below vdd; the BL voltage where Q and QB cross | write_margin |
 | sleep | ps_core with ps_pmseq co-simulated (d_cosim, output stages in kit transistors) and the routed ps_pmseq in kit transistors beside it, one run: reset asleep from the collapsed state, 1 us settled with CLK stopped, twenty clock periods averaged for the power-down current, PD released 3.0 ns before the rise R', wake-up read of word 11, read of word 5, then power-down entry with a write presented and blocked | wake_read, wake_q_held, entry_blocks_access, powerdown_current, powerdown_retention |
 | model | block runs at the corner (cell current against wordline and bitline voltage, bitline capacitance, row path and SAE timing, slice resolve time and offset, header and rail), the model in Icarus through the macro bench's sequence, and one column in transistors | model_split, model_t_half, model_slope |
 | seq_sim | Icarus: reset test of ps_pmseq (RTL and routed netlist) with the clock running and stopped, PD low and high; its self-check; the bench around the macro model, with the model's power-mode figures from block runs at tt | sequencer_reset, sequencer_bench |
 | seq_flow | the flow's routed ps_pmseq: routing violations, OpenSTA at the slow and fast Liberty corners with 5 % derate on the flow's parasitics, the cells on CLK | sequencer_route, sequencer_setup, sequencer_hold, sequencer_clock_pin, sequencer_clock_gate |
 | slice | the drawn ps_colslice alone, four decisions at a 120 mV split of alternating sign with 16 cells on each bitline (`signoff/ps_colslice.toml`) | slice_decision |
+| bittile | two extracted bit tiles, one holding 0 and one 1, wordline up and bitlines held at vdd; the smaller read current of the two (`signoff/ps_bittile.toml`) | read_current |
+| array | the extracted array with two schematic column slices: words 0 and 15 read through columns 0 and 15 from stored words, wrong outputs and lost cells (`signoff/ps_array.toml`) | array_read |
 
 Benches for the datasheet, outside CI and used by no row: twake
-(`sweeps/twake.toml`), setup_hold, sa_noise and waveform.
+(`sweeps/twake.toml`), setup_hold, sa_noise, waveform, power and
+power_split.
 
 Run times from the same whole run, read from the creation of each run's deck
 and the last write of its log, with the configurations side by side on 8
@@ -297,13 +302,13 @@ sweep (`make -j2 twake`, 14 runs) took about 25 min, the setup and hold sweep
 |---|---|
 | `xschem/` | leaf cells, xschem schematics |
 | `netlist/` | levels above the leaves in SPICE; `ps_array.sp` and `ps_array_preload.inc` are typed out by `ps_array.tcl`, the other levels are edited directly |
-| `layout/` | `ps_colslice.tcl`, the Magic Tcl script that draws the column slice |
+| `layout/` | Magic Tcl scripts: `ps_colslice.tcl` draws the column slice, `ps_bitcell.tcl` holds the procedures that draw the bitcell and its tie strap, `ps_bittile.tcl` the cell with its ties, `ps_array.tcl` the 16 by 16 array |
 | `rtl/` | ps_pmseq in SystemVerilog, its reset test, self-check and bench around the model, and the wrapper that d_cosim runs |
 | `flow/` | the stock flow's configuration and constraints for ps_pmseq, and `run.tcl`, which runs the flow and writes the routed netlist as Verilog and as SPICE of kit cells |
 | `model/` | the real-number SystemVerilog model of ps_core and its Icarus benches |
 | `benches/` | ngspice testbenches; the checks and figures of the macro, decode, sleep and slice testbenches are in their `.inc` files, the model's block runs are `model_*.sp` |
-| `tools/` | the N-curve extractor, the model bench `model.tcl`, the sequencer benches `seq_sim.tcl` and `seq_flow.tcl`, the t_wake sweep, the rule script `kitrules.tcl`, the plot scripts |
+| `tools/` | the N-curve extractor, the model bench `model.tcl`, the sequencer benches `seq_sim.tcl` and `seq_flow.tcl`, the t_wake sweep, the rule script `kitrules.tcl`, the build check `buildcheck.tcl`, the power bench `power.tcl`, the plot scripts |
 | `tests/` | tcltest of every script and testbench check, fed synthetic waveforms, logs and small layouts of known answer; inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | sign-off configurations of the macro and of the drawn slice, the locked limits, the list of open items |
+| `signoff/` | sign-off configurations of the macro and of the drawn slice, tile and array, the locked limits, the list of open items |
 | `crossings/`, `sweeps/` | configurations used only by `make crossings` and `make twake` |
 | `doc/` | datasheet, design review table, design-failure notes, crossings table, plots |
