@@ -11,7 +11,10 @@ periphsense macro bench: checkerboard and inverse written and read back through 
 * With the stored words held, the operating point at tt 1.2 V 85 C still ran
 * past 20 minutes in gmin stepping. A shunt of 1 TOhm on every node, as in
 * the sleep bench, and going straight to gmin stepping found it in 80 s.
-.option rshunt=1e12 noopiter
+* With the extracted array, gmin stepping took 13 minutes at ss 1.08 V 0 C;
+* source stepping instead (no gmin steps) finds it in 28 to 128 s at every
+* corner of the macro's rows.
+.option rshunt=1e12 noopiter gminsteps=0
 
 * supplies
 vvdd vdd_source 0 {vdd}

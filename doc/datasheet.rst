@@ -309,12 +309,129 @@ Power
      - value
      - run and view
    * - active power, tt, 100 MHz, reads alternating a checkerboard word and its inverse
-     - 353.5 uW (limit 600 uW)
-     - whole run, macro bench, extracted
+     - 399.8 uW (limit 600 uW)
+     - whole run, macro bench, extracted array and slice
    * - the same, 100 / 50 / 25 / 10 MHz
      - 335.7 / 167.9 / 83.9 / 33.6 uW
      - model, `make model-records` (energy a read from the model's block
        runs at tt; leakage left out)
+
+Active power by block
+~~~~~~~~~~~~~~~~~~~~~
+
+`make power` runs the macro bench's sequence at tt with a current probe on
+every supply pin of ps_core's blocks (tools/power.tcl, signoff sim of the
+power bench; extracted array and slice, every other block schematic). Each
+block's current is averaged over the read window of active_power (four
+reads, 30 to 70 ns), and its energy is taken over one read and over the
+write cycle (80 to 90 ns). The blocks add up to the supply current to within
+0.0001 %. The sixteen slices are one flat extraction, so a second run puts
+the slice's schematic hierarchy in its place (power_split) and the slice's
+current is shared out in that run's proportions; those three rows are
+marked "scaled". Energy is from the supply at vdd; the header's own loss
+(8.39 uW) falls into the blocks on VDDP.
+
+.. list-table:: Active power by block, tt 1.2 V 27 C, 100 MHz (make power on this revision)
+   :header-rows: 1
+   :widths: 40 15 15 15 15
+
+   * - block
+     - power uW
+     - share
+     - energy a read fJ
+     - energy a write fJ
+   * - array, 16 x 16 cells (VDD)
+     - 0.04
+     - 0.0 %
+     - 0.4
+     - 128.1
+   * - input latches (21) and PD latch
+     - 6.42
+     - 1.6 %
+     - 64.2
+     - 8.3
+   * - clock inverter and ps_phase
+     - 68.90
+     - 17.2 %
+     - 689.0
+     - 692.3
+   * - predecoders, row drivers and clamps
+     - 17.82
+     - 4.5 %
+     - 178.2
+     - 64.1
+   * - write-enable gate
+     - 0.00
+     - 0.0 %
+     - 0.0
+     - 214.9
+   * - column slices (16), of which:
+     - 273.47
+     - 68.4 %
+     - 2734.7
+     - 3396.4
+   * - \- precharge, scaled
+     - 75.47
+     - 18.9 %
+     - 754.7
+     - 721.5
+   * - \- write drivers, scaled
+     - 0.00
+     - 0.0 %
+     - 0.0
+     - 671.0
+   * - \- sense amplifiers and SR latches, scaled
+     - 198.00
+     - 49.5 %
+     - 1980.1
+     - 2003.9
+   * - Q hold row and hold control (VDD)
+     - 33.19
+     - 8.3 %
+     - 331.9
+     - 331.7
+   * - header and VDDP decap
+     - -0.01
+     - 0.0 %
+     - -0.1
+     - -2.6
+   * - total
+     - 399.84
+     - 100 %
+     - 3998.4
+     - 4833.1
+
+The array draws almost nothing from VDD: a read's bitline charge comes back
+through the precharge on VDDP, so it is counted there. Write energy
+includes the write driver's and the write-enable gate's share of the write
+cycle.
+
+Why active power rose. The same power bench, run on the revision with every
+block schematic (320e4e5) and on the revision with the extracted slice
+(2f94d37), reads 271.31 and 353.54 uW, the active_power of those revisions
+to the digit. From 271.3 to 353.5 uW (+82.2 uW): the sense amplifiers and SR
+latches +43.5 uW (150.0 to 193.5 uW: the drawn slice's wiring and junctions
+on their internal nodes, the larger hold latch's input), ps_phase and the
+clock inverter +17.2 uW (39.7 to 56.9 uW: the faster SAE driver and the
+extracted slices' SAE, PRE_N and WEN loads), precharge +10.7 uW (42.7 to
+53.4 uW: the extracted bitline and amplifier-input wiring), the Q hold row
++10.4 uW (22.7 to 33.1 uW: the larger hold latch) and the row path +1.0 uW
+(the wider pass gate on each wordline). From 353.5 to 399.8 uW (+46.3 uW)
+with the drawn array and the typed wiring between blocks: precharge +22.1
+uW (the array's 9.3 fF bitlines and the runs to the tiers), ps_phase +12.0
+uW (SAE, PRE_N, WEN, LE and LE_N wiring), the row path +5.7 uW (the drawn
+wordlines, the predecode wiring and the stronger wordline driver), the
+sense amplifiers +4.5 uW and the input latches +1.7 uW. The change of each
+block is measured; its cause is read from what changed between the
+revisions, not run one change at a time.
+
+Which block to cut first. The sense amplifiers with their SR latches and
+output buffers take half of every read (1980 fJ, 124 fJ a column). Their
+input pair is sized by the offset rows, so the cut goes to the charge that
+each cycle puts back on their internal nodes and on the SR latch and its
+output buffer; this run does not split the amplifier's share further.
+ps_phase (17 %, mostly the SAE and PRE_N lines across sixteen slices) is
+next, then the precharge (19 %), which the bitline capacitance sets.
 
 Power-down current, PD high and the sequencer asleep, averaged over twenty
 clock periods at 100 MHz after settling with the clock stopped, with the

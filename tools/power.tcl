@@ -5,6 +5,8 @@
 # run of the bench and, from a run with the slice's schematic hierarchy, the
 # split of the column slice; sourced, it only defines its procedures
 
+source [file join [file dirname [file normalize [info script]]] model.tcl]
+
 namespace eval power {
     variable root [file dirname [file dirname [file normalize [info script]]]]
 
@@ -569,16 +571,10 @@ proc power::figures {table probes rail_nets window} {
     return $result
 }
 
-# "name = number" lines of a log, as a dict
+# "name = number" lines of a log, as a dict, read as the model bench reads
+# its block runs
 proc power::printed {text} {
-    set found [dict create]
-    foreach line [split $text \n] {
-        if {[regexp {^\s*(\w+)\s+=\s+(\S+)\s*$} $line -> name value] && [string is double -strict $value]
-                && ![regexp -nocase {nan|inf} $value]} {
-            dict set found $name $value
-        }
-    }
-    return $found
+    return [model::figures $text]
 }
 
 # the bench's figures, in the units of the table; fails on a wrong read or a
