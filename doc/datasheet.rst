@@ -13,12 +13,16 @@ wake-up returns the stored word with no dummy cycle. A power-mode sequencer
 in standard cells (ps_pmseq) orders the clamps and the header from a single
 power-down request.
 
-Every figure below names the run that made it and its view: "extracted"
-means that the column slice in the run is the Magic extraction of the drawn
-ps_colslice (wiring capacitance, no wiring resistance) and every other block
-is schematic; "schematic" means a run with no drawn block in it; "model"
-means the real-number SystemVerilog model. "Whole run" is `make test` of this
-revision (the sign-off run of CI).
+Every figure below names the run that made it and its view. The drawn
+blocks are the column slice, the bit tile and the array; a run simulates
+each drawn block in it as its Magic extraction (wiring capacitance, no
+wiring resistance) and every other block from its schematic. "Extracted"
+means the extracted slice, and, in the macro, decode and sleep benches, the
+extracted array with it; "tile" means the extracted bit tile; "schematic"
+means a run with no drawn block in it; "model" means the real-number
+SystemVerilog model. "Whole run" is `make test` of this revision (the
+sign-off run of CI). Figures from an earlier revision, before the array was
+drawn, say so.
 
 Block diagram
 -------------
@@ -179,25 +183,25 @@ Timing
      - corner
      - run and view
    * - read access, CLK rise to Q valid
-     - 6.91 at 0 C, 6.92 at 85 C ns (limit 8 ns)
+     - 7.12 at 0 C, 7.13 at 85 C ns (limit 8 ns)
      - ss 1.08 V, 0 C and 85 C
      - whole run, macro bench, extracted
    * - SAE to Q valid
-     - 0.759 ns
+     - 0.883 ns (stretch limit 0.8 ns, not met)
      - tt
      - whole run, macro bench, extracted
    * - wordline 50 % to bitline at vdd/2 (t_half)
-     - 0.192 ns
+     - 0.289 ns on column 15 (tier 3), 0.203 ns on column 0
      - tt
      - whole run, macro bench, extracted
    * - setup of A, WE, D to the CLK rise
      - 152, 125, 137 ps
      - ss (worst)
-     - `make timing`, schematic
+     - `make timing`, earlier revision, schematic
    * - hold of A, WE, D after the CLK rise
      - 12, 16, 12 ps
      - ff (worst)
-     - `make timing`, schematic
+     - `make timing`, earlier revision, schematic
    * - PD window
      - from 0.5 ns after the CLK fall to 3.0 ns before the rise
      - all
@@ -210,7 +214,8 @@ Timing
      - wake_read at every corner, whole run, extracted, with ps_pmseq
        co-simulated
 
-The setup and hold sweeps (`make timing`, run at ss and ff) search each pin
+The setup and hold sweeps (`make timing`, run at ss and ff on an earlier
+revision, before the array was drawn, and not rerun since) search each pin
 class by bisection in eight steps of 3.9 ps, with both data edges, over the
 real latch, phase, decoder and write-enable path. A setup passes when the
 latch settles to the new value and the addressed wordline (or WEN) is up at
@@ -239,7 +244,8 @@ same rise.
      - 43.0 / 11.7
      - 78.1 / -23.4
 
-t_wake comes from `make twake`, which sweeps the release time by bisection
+t_wake comes from `make twake` (run on an earlier revision, before the array
+was drawn, and not rerun since), which sweeps the release time by bisection
 over runs of the wake-up bench at ss and sf, from the collapsed state, with
 ps_pmseq co-simulated in Icarus through d_cosim and its output stages in kit
 transistors (extracted). Every run is listed, failures too:
@@ -274,25 +280,25 @@ extracted):
      - BL0 at R' (mV)
      - amplifier inputs at R' (mV)
    * - tt
-     - 1200.1
-     - 1200.9
-     - 1203.3, 1201.3
+     - 1199.0
+     - 1199.5
+     - 1202.4, 1199.4
    * - ss
-     - 1061.3
-     - 964.3
-     - 487.1, 463.7
+     - 1070.5
+     - 1008.4
+     - 406.2, 377.6
    * - ff
-     - 1320.8
      - 1320.9
-     - 1321.5, 1321.6
+     - 1320.9
+     - 1321.6, 1321.7
    * - sf
-     - 1063.7
-     - 1067.2
-     - 1093.2, 1071.6
+     - 1053.6
+     - 1042.1
+     - 1075.3, 1050.7
    * - fs
-     - 1076.0
-     - 1072.2
-     - 241.2, 158.1
+     - 1073.8
+     - 1069.4
+     - 244.9, 162.7
 
 The inputs finish charging from the bitlines through the open isolation in
 the high phase of the wake-up read, so the read at R' is right at every
@@ -313,8 +319,9 @@ Power
      - whole run, macro bench, extracted array and slice
    * - the same, 100 / 50 / 25 / 10 MHz
      - 335.7 / 167.9 / 83.9 / 33.6 uW
-     - model, `make model-records` (energy a read from the model's block
-       runs at tt; leakage left out)
+     - model, `make model-records` on an earlier revision, before the
+       array was drawn (energy a read from the model's block runs at tt;
+       leakage left out)
 
 Active power by block
 ~~~~~~~~~~~~~~~~~~~~~
@@ -447,35 +454,35 @@ bench, extracted; the limit is 2 uA at ff 1.32 V 85 C):
      - of which ps_pmseq
      - VDDP at R' after a release 3.0 ns before it
    * - tt 1.2 V 27 C
-     - 0.027 uA
-     - 2.2 nA
-     - 1200.1 mV
+     - 0.038 uA
+     - 5.1 nA
+     - 1199.0 mV
    * - ss 1.08 V 0 C
-     - 0.0009 uA
+     - 0.0014 uA
      - 0.3 nA
-     - 1061.3 mV
+     - 1070.5 mV
    * - ff 1.32 V 85 C
-     - 1.411 uA
+     - 1.420 uA
      - 150 nA
-     - 1320.8 mV
+     - 1320.9 mV
    * - sf 1.08 V 0 C
-     - 0.0069 uA
-     - below 1 nA
-     - 1063.7 mV
+     - 0.0119 uA
+     - 1.7 nA
+     - 1053.6 mV
    * - fs 1.08 V 85 C
-     - 0.223 uA
-     - 18 nA
-     - 1076.0 mV
+     - 0.235 uA
+     - 21 nA
+     - 1073.8 mV
 
-At ss and sf the current is a thousand times below the limit, and the
-sequencer's share is below the resolution of the average over the clock
-periods. Every cell kept its word at every corner (powerdown_retention at ff
+At ss the current is more than a thousand times below the limit and at sf
+more than a hundred times; the sequencer's share there is a few nA or
+less. Every cell kept its word at every corner (powerdown_retention at ff
 and the sleep bench's retention check at all five).
 
 Cell margins
 ------------
 
-Read and write N-curves of the bitcell (schematic, whole run, 30 fixed-seed
+Read and write N-curves of the bitcell (tile, whole run, 30 fixed-seed
 mismatch samples at each corner; the write curves take the wordline 80 mV
 below vdd, below the lowest VDDP of the macro). SVNM and SINM are the read
 voltage and current margins, WTV and WTI the write-trip voltage and current.
@@ -493,40 +500,41 @@ down and the wordline 80 mV below vdd.
      - WTI mean / mean + 3 sigma (uA)
      - write margin mean / mean - 3 sigma (mV)
    * - tt
-     - 464.1 / 409.6
-     - 190.3
-     - 646.9
-     - -28.7 / -24.1
-     - 250.9 / 190.9
+     - 464.2 / 411.1
+     - 191.3
+     - 646.6
+     - -28.9 / -24.3
+     - 248.7 / 201.1
    * - ss
-     - 440.3 / 394.8
-     - 125.1
-     - 573.9
-     - -15.1 / -12.1
-     - 170.3 / 111.4
+     - 441.3 / 396.2
+     - 126.2
+     - 572.8
+     - -15.3 / -12.3
+     - 167.6 / 119.2
    * - ff
-     - 471.7 / 409.0
-     - 210.8
-     - 719.1
-     - -48.1 / -41.4
-     - 325.1 / 262.4
+     - 470.6 / 411.4
+     - 211.4
+     - 719.6
+     - -48.2 / -41.3
+     - 323.4 / 274.6
    * - sf
-     - 456.9 / 418.2
-     - 139.1
-     - 547.1
-     - -24.0 / -19.6
-     - 139.0 / 78.4
+     - 457.8 / 421.4
+     - 140.3
+     - 546.3
+     - -24.2 / -19.8
+     - 136.8 / 88.1
    * - fs
-     - 395.3 / 318.6
-     - 131.2
-     - 602.9
-     - -17.4 / -14.3
-     - 259.2 / 200.6
+     - 395.3 / 319.5
+     - 132.3
+     - 602.8
+     - -17.6 / -14.5
+     - 256.7 / 209.7
 
 The limits are SVNM mean - 3 sigma at least 100 mV, WTI mean + 3 sigma at
 most -5 uA, and the write margin's mean - 3 sigma at least 50 mV. The curves
 below are one run at tt with no mismatch (`make plots`, run `signoff sim
-ncurve --corner tt --samples 0`, schematic).
+ncurve --corner tt --samples 0`, on an earlier revision with the schematic
+cell; not redrawn with the tile).
 
 .. image:: ncurves.png
 
@@ -645,22 +653,22 @@ block runs that the model bench makes at the corner it runs at.
    :header-rows: 1
    :widths: 34 22 22 22
 
-   * - figure, tt
+   * - figure, tt (whole run, model bench)
      - model
-     - one column in transistors
+     - one tier-3 column in transistors
      - error (limit 10 %)
    * - bitline split at SAE
      - 1195 mV
-     - 1160 mV
-     - 3.03 %
+     - 1173 mV
+     - 1.85 %
    * - t_half
-     - 0.178 ns
-     - 0.192 ns
-     - 7.56 %
+     - 0.285 ns
+     - 0.300 ns
+     - 4.85 %
    * - bitline slope over the first 100 mV
-     - -2277 mV/ns
-     - -2339 mV/ns
-     - 2.63 %
+     - -1914 mV/ns
+     - -1926 mV/ns
+     - 0.65 %
 
 Long records on the model, outside CI (`make model-records`, parameters from
 the model bench at tt): a March C- test over all 16 words with both data
@@ -669,9 +677,13 @@ power-down cycles at random legal times (0 failed, 0 rule violations), and
 an illegal exit with CLAMP released before the header closes, which the
 model flags. The model's split and t_half are rows of the whole run at tt
 (model bench, model against one column in transistors with the extracted
-slice); with the planted slow wordline driver the model follows the
-transistors (t_half 0.438 ns against 0.445 ns), so a fault of that kind is
-caught by the macro's own bitline_fall row, not by the model.
+slice and the tier-3 bitline load: the drawn array's 9.3 fF of bitline
+wiring and 11.28 fF of run to tier 3). On an earlier revision, with the
+schematic array and the 2.0 um wordline pull-up, the model followed the
+transistors with the planted slow wordline driver (t_half 0.438 ns against
+0.445 ns), so a fault of that kind is caught by the macro's own
+bitline_fall row, not by the model; the March C- and random records above
+are from that revision too.
 
 Layout
 ------

@@ -353,8 +353,9 @@ SAE to Q with the typed wiring
 ------------------------------
 
 The stretch row sae_to_output (at most 0.8 ns at tt) read 0.759 ns in the
-last whole run, and 0.875 ns once ps_core typed its wiring and the macro
-simulated the extracted array (macro at tt on this revision). A stretch row
+whole run before the array was drawn, and 0.875 ns once ps_core typed its
+wiring and the macro simulated the extracted array (macro at tt); the whole
+run of this revision reads 0.883 ns. A stretch row
 gates nothing, so `signoff` prints the miss as a note; signoff/pending
 lists it under a key of the project's own. Runs of a copy of the macro
 run's deck at tt:
@@ -372,5 +373,5 @@ run's deck at tt:
 
 None meets 0.8 ns, and none is kept: the slice's output buffer (1.2 / 0.6
 um in the drawn slice) drives SA_Q, and the drawn Q hold row decides where
-the latches sit. The row stays in signoff/pending with 0.875 ns, and the
+the latches sit. The row stays in signoff/pending with 0.883 ns, and the
 best attempt's 0.841 ns, until the Q hold row is drawn.

@@ -504,7 +504,11 @@ extracted array and slice and every other block schematic.
      - One macro run at tt with the extracted array was timed before the
        swap: 8.2 min for each of its three runs side by side (tt, tt at
        1.08 V, tt at 85 C), against 4.8 to 9.3 min for the macro runs of
-       the last whole run. The whole run's time is in the README.
+       the last whole run. The whole run then took 35 min 34 s on a
+       clean clone (205 CPU-minutes), over the aim: the sleep and decode
+       runs grew by half with the extracted array, and the decode run and
+       the macro faults stand on the critical path. Not met; the time is
+       recorded in the README.
      - CI time in the README.
    * - A1
      - The plan's strap rows need the n-well to run down each column,

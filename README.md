@@ -22,9 +22,9 @@ first read after wake-up is right with no dummy cycle.
  |  HDR_OFF ---+->|  ps_header: VDD -> VDDP, off while HDR_OFF is high         |
  |  CLAMP -----+->|  ps_wlclamp x16 (NMOS, gate CLAMP on VDD)                  |
  +-------------+  |  ps_rowdec: 2 x (2 to 4) predecode, NAND3 and driver a row |
-                  |  ps_array: 16 x 16 ps_bitcell on VDD                       |
-                  |  ps_colslice x16: ps_precharge, ps_wdrv, ps_senseamp       |
-                  |                   (PMOS isolation, StrongARM, SR latch)    |
+                  |  ps_array: 16 x 16 ps_bitcell on VDD, drawn                |
+                  |  ps_colslice x16, drawn: ps_precharge, ps_wdrv,            |
+                  |    ps_senseamp (PMOS isolation, StrongARM, SR latch)       |
                   +------------------------------------------------------------+
 ```
 
@@ -38,69 +38,80 @@ their timing, and every figure of the macro.
 
 ## Results
 
-The column slice (precharge, write driver, sense amplifier) is drawn, and
-every testbench of the macro simulates its extracted netlist (Magic, with
-wiring capacitance and no wiring resistance). The other blocks are simulated
+Three blocks are drawn: the column slice (precharge, write driver, sense
+amplifier), the bitcell, inside a bit tile that holds its ties, and the 16
+by 16 array. Every testbench simulates the drawn blocks in it as their Magic
+extractions (wiring capacitance, no wiring resistance): the macro, decode
+and sleep benches the extracted array and slice, the offset, model and
+slice benches the extracted slice with a tier-3 bitline load, and the cell
+benches (ncurve, wmargin) the extracted tile. The other blocks are simulated
 from their xschem schematics with kit junction areas, ps_pmseq as its routed
 netlist in kit standard-cell transistors and, in the sleep testbench, as its
-RTL co-simulated in Icarus. The view column says which applies: "extracted
-slice" means a bench with the slice as extracted, "schematic" a bench with no
-drawn block in it, "model" the real-number model, "logic" an Icarus run or
-the flow. All figures are from ngspice 45, Icarus and OpenSTA through
-`signoff`, in the whole sign-off run (`make test`) of this revision in
-`.ci/run` on a clean clone, which ended SIGNOFF PASS for periphsense and for
-ps_colslice. `signoff` labels every row of the periphsense configuration
-"met on the schematic", although the netlist of ps_colslice that it
-simulates there is the Magic extraction; the view column below follows the
-netlist. A mismatch row gives the statistic over 30
-fixed-seed samples at each corner.
+RTL co-simulated in Icarus; ps_core types the wiring between blocks from
+the floorplan. The view column says which drawn blocks are in each row's
+run: "array + slice" means the extracted array and slice, "slice" the
+extracted slice alone, "tile" the extracted bit tile, "model" the
+real-number model, "logic" an Icarus run or the flow. All figures are from
+ngspice 45, Icarus and OpenSTA through `signoff`, in the whole sign-off run
+(`make test`) of this revision in `.ci/run` on a clean clone, which ended
+SIGNOFF PASS for periphsense, ps_colslice, ps_bittile and ps_array.
+`signoff` labels every row of the periphsense configuration "met on the
+schematic", although the netlists of the drawn blocks that it simulates
+there are Magic extractions; the view column below follows the netlists. A
+mismatch row gives the statistic over 30 fixed-seed samples at each corner.
 
 | row | limit | figure | worst corner | view |
 |---|---|---|---|---|
-| function_typical | 0 wrong bits at tt | 0 | tt | extracted slice |
-| function | 0 wrong bits at every corner | 0 at all five corners | - | extracted slice |
-| bitline_split | at least 120 mV (ss, sf, fs) | 1057.7 mV | sf | extracted slice |
-| bitline_split_low_supply | at least 120 mV (tt, ff at 1.08 V) | 1048.3 mV | ff, 1.08 V | extracted slice |
-| read_access_cold | at most 8 ns | 6.91 ns | ss, 0 C | extracted slice |
-| read_access_hot | at most 8 ns | 6.92 ns | ss, 85 C | extracted slice |
-| active_power | at most 600 uW | 353.5 uW | tt | extracted slice |
-| sae_to_output (stretch) | at most 0.8 ns | 0.759 ns | tt | extracted slice |
-| bitline_fall (own row) | t_half at most 0.3 ns at tt | 0.192 ns | tt | extracted slice |
-| offset_sigma | sigma at most 10 mV | 5.81 mV (4.59 to 5.81 over the corners) | ff | extracted slice |
-| offset_sigma_stretch (stretch) | sigma at most 6 mV | 5.81 mV | ff | extracted slice |
-| offset_nominal (own row) | within +-1.5 mV with no mismatch | -0.625 mV (-0.625 to +0.125 over the corners) | ss | extracted slice |
-| read_svnm | mean - 3 sigma at least 100 mV | 318.6 mV | fs | schematic |
-| write_trip_current | mean + 3 sigma at most -5 uA | -12.1 uA | ss | schematic |
-| write_margin (own row) | mean - 3 sigma at least 50 mV | 78.4 mV | sf | schematic |
-| wake_read | 1 (right), PD released 3.0 ns before the rise | 1 at all five corners | - | extracted slice, ps_pmseq co-simulated |
-| wake_q_held (own row) | 1 (kept) | 1 at all five corners | - | extracted slice, ps_pmseq co-simulated |
-| entry_blocks_access (own row) | 1 (right) | 1 at all five corners | - | extracted slice, ps_pmseq co-simulated |
-| powerdown_current | at most 2 uA | 1.411 uA, of which ps_pmseq 0.150 uA | ff | extracted slice, routed ps_pmseq in transistors |
-| powerdown_retention | 1 (all retained) | 1 | ff | extracted slice |
-| decode_all_words (own row) | 0 wrong bits | 0 | tt | extracted slice |
-| model_split | at most 10 % | 3.03 % (model 1195 mV, column 1160 mV) | tt | model against one column with the extracted slice |
-| model_t_half (own row) | at most 10 % | 7.56 % (model 0.178 ns, column 0.192 ns) | tt | model against one column with the extracted slice |
-| model_slope (own row) | at most 10 % | 2.63 % (model -2277 mV/ns, column -2339 mV/ns) | tt | model against one column with the extracted slice |
+| function_typical | 0 wrong bits at tt | 0 | tt | array + slice |
+| function | 0 wrong bits at every corner | 0 at all five corners | - | array + slice |
+| bitline_split | at least 120 mV (ss, sf, fs) | 962.6 mV | sf | array + slice |
+| bitline_split_low_supply | at least 120 mV (tt, ff at 1.08 V) | 956.6 mV | ff, 1.08 V | array + slice |
+| read_access_cold | at most 8 ns | 7.12 ns | ss, 0 C | array + slice |
+| read_access_hot | at most 8 ns | 7.13 ns | ss, 85 C | array + slice |
+| active_power | at most 600 uW | 400.0 uW | tt | array + slice |
+| sae_to_output (stretch) | at most 0.8 ns | 0.883 ns, **not met** (in signoff/pending) | tt | array + slice |
+| bitline_fall (own row) | t_half at most 0.3 ns at tt, worse of columns 0 and 15 | 0.289 ns (column 15; column 0 0.203 ns) | tt | array + slice |
+| offset_sigma | sigma at most 10 mV | 5.82 mV (4.59 to 5.82 over the corners) | ff | slice |
+| offset_sigma_stretch (stretch) | sigma at most 6 mV | 5.82 mV | ff | slice |
+| offset_nominal (own row) | within +-1.5 mV with no mismatch | -0.625 mV (-0.625 to +0.125 over the corners) | ss | slice |
+| read_svnm | mean - 3 sigma at least 100 mV | 319.5 mV | fs | tile |
+| write_trip_current | mean + 3 sigma at most -5 uA | -12.3 uA | ss | tile |
+| write_margin (own row) | mean - 3 sigma at least 50 mV | 88.1 mV | sf | tile |
+| wake_read | 1 (right), PD released 3.0 ns before the rise | 1 at all five corners | - | array + slice, ps_pmseq co-simulated |
+| wake_q_held (own row) | 1 (kept) | 1 at all five corners | - | array + slice, ps_pmseq co-simulated |
+| entry_blocks_access (own row) | 1 (right) | 1 at all five corners | - | array + slice, ps_pmseq co-simulated |
+| powerdown_current | at most 2 uA | 1.420 uA | ff | array + slice, routed ps_pmseq in transistors |
+| powerdown_retention | 1 (all retained) | 1 | ff | array + slice |
+| decode_all_words (own row) | 0 wrong bits | 0 | tt | array + slice |
+| model_split | at most 10 % | 1.85 % | tt | model against one tier-3 column with the slice |
+| model_t_half (own row) | at most 10 % | 4.85 % | tt | model against one tier-3 column with the slice |
+| model_slope (own row) | at most 10 % | 0.65 % | tt | model against one tier-3 column with the slice |
 | sequencer_bench | 0 failures | 0 | - | logic (Icarus, RTL and routed netlist, with the model) |
 | sequencer_reset | 0 unknown outputs | 0 | - | logic (Icarus, RTL and routed netlist) |
 | sequencer_route | 0 routing violations | 0 | - | logic (stock flow) |
 | sequencer_setup | slack at least 0 | 0.473 ns | slow Liberty, 5 % derate | logic (OpenSTA, flow's parasitics) |
 | sequencer_hold | slack at least 0 | 0.160 ns | slow Liberty, 5 % derate | logic (OpenSTA, flow's parasitics) |
 | sequencer_clock_pin, sequencer_clock_gate (own rows) | one cell pin on CLK, a plain AND2 or NAND2 | 1 pin, sg13g2_and2_1 | - | logic (routed netlist) |
-| slice_decision (ps_colslice) | 0 wrong decisions | 0 at tt, ss 1.08 V 0 C and ff 1.32 V 85 C | - | extracted slice |
-| DRC and LVS of ps_colslice | clean | 0 DRC errors, LVS match | - | layout |
+| slice_decision (ps_colslice) | 0 wrong decisions | 0 at tt, ss 1.08 V 0 C and ff 1.32 V 85 C | - | slice |
+| read_current (ps_bittile, own row) | at least 44 uA | 50.27 uA (50.27 to 131.83) | ss 1.08 V 0 C | tile |
+| array_read (ps_array, own row) | 0 wrong bits or lost cells | 0 at tt, ss 1.08 V 0 C and ff 1.32 V 85 C | - | array, schematic slices |
+| DRC and LVS of ps_colslice, ps_bittile, ps_array | clean | 0 DRC errors, LVS match (1536 devices in the array) | - | layout |
 
-Stretch rows are printed and gate nothing. `signoff/pending` holds no row: every row, part and planted fault of the specification is built and met.
+Stretch rows are printed and gate nothing. `signoff/pending` holds one
+line: the stretch row sae_to_output, which read 0.759 ns before ps_core
+typed its wiring and the macro simulated the extracted array, and now
+misses by 83 ps. `signoff` does not accept a pending row under the row's
+own key for a stretch row (nothing fails under it), so the line has a key
+of the project's own. The design-failure notes give three attempts; the
+best, hold latches beside their slices, reads 0.841 ns.
 
-Other figures of the same run with no limit of their own: the lowest VDDP is 1254 mV at ff 1.32 V (a dip of 66 mV on the
-precharge peak); t_half is 0.141 to 0.320 ns over the corners (ss 85 C the
-slowest) and the bitline slope over its first 100 mV -1435 to -3133 mV/ns;
-SAE to Q is 1.249 ns at ss. At the wake-up rise, with PD released 3.0 ns
-before it, VDDP is within 20 mV of vdd at every corner, but the bitlines and
-the amplifier inputs are still charging at the slow corners (BL0 at 964 mV
-at ss, the amplifier inputs at 241 and 158 mV at fs); they finish through
-the open isolation in the high phase, and the wake-up read is right at every
-corner.
+Other figures of the same run with no limit of their own: the lowest VDDP is
+1246 mV at ff 1.32 V (a dip of 74 mV on the precharge peak, still inside the
+80 mV by which the cell benches lower their wordline); t_half on column 15
+is 0.218 to 0.482 ns over the corners (ss 85 C the slowest), against 0.153
+to 0.340 ns on column 0; the bitline slope over its first 100 mV is -1562
+to -3563 mV/ns on column 0; SAE to Q is 1.452 ns at ss 85 C. The wake-up
+read is right at every corner.
 
 ### Offset over 100 samples
 
@@ -134,6 +145,42 @@ its worst Metal1 space beside a wide line 0.25 um (limit 0.22 um); no line on
 Metal2 or Metal3 is wide enough for the wide-line rule, and Metal4 to
 TopMetal2 are not drawn.
 
+### Bitcell and array
+
+![corner of ps_array](doc/ps_array.png)
+
+The bitcell (`layout/ps_bitcell.tcl`) is 2.40 by 2.57 um (6.17 um2), with
+the schematic's sizes (pull-down 0.70, pass gate 0.32, pull-up 0.30, L 0.13
+um); four columns fill the slice's width, so the 16 slices still stand in
+four tiers. It tiles mirrored in x and y; BL and BLB run on Metal2, the
+wordline's poly is contacted in every cell to a Metal3 strap, VSS is a
+Metal3 rail and VDD a Metal1 rail shared by mirrored rows. The n-well runs
+along the rows, so the well and substrate ties sit in a tie column 0.95 um
+wide at each end of every row (the plan's strap rows do not fit a 2.4 um
+cell; see the design review). The array (`layout/ps_array.tcl`) is 40.30 by
+41.50 um (1672.45 um2); the picture shows its lower left corner with the
+tie column. The bit tile (cell and ties, 11.43 um2) and the array each pass
+DRC and LVS in their own configurations, with one row each: read_current
+of the tile's cell, at least 44 uA (50.27 uA at ss 1.08 V 0 C), and array_read, words 0 and 15
+read through columns 0 and 15 of the extracted array with no wrong output
+and no lost cell (0 at every corner). The rule script's worst LU.b distance is 2.96 um
+in the tile and 19.61 um in the array (limit 20 um).
+
+Extracted wiring (Magic, signoff's extraction of ps_array) against the
+typed loads it replaced:
+
+| net | extracted | typed before |
+|---|---|---|
+| bitline, edge columns (BL0, BL15) | 9.32, 9.31 fF | 5.12 fF |
+| bitline, inner column (BL7) | 8.65 fF | 5.12 fF |
+| wordline, edge rows (WL0, WL15) | 12.02 fF | 7.68 fF |
+| wordline, inner rows (WL7, WL8) | 14.24 fF | 7.68 fF |
+
+With the drawn array, column 15's bitline (tier 3) first fell to vdd/2 in
+0.344 ns at tt, past bitline_fall; the passing bitlines now spread over
+each slice's width and the wordline driver's pull-up is 4.0 um, and the
+design-failure notes give the attempts.
+
 ### Crossings
 
 Each block's shortest testbench was run once at the crossings of the supply,
@@ -152,7 +199,10 @@ ps_pmseq was in the sleep bench, that bench was run again at the four
 crossings and met every row; the highest power-down current there is 1.419
 uA, at ff 1.32 V 85 C with slow passives. The model and the sequencer have
 no crossing of their own: the model's rows are at tt, and the sequencer is
-timed at the flow's slow and fast Liberty corners.
+timed at the flow's slow and fast Liberty corners. Once the cell was drawn, the ncurve and wmargin
+benches were rerun at the four crossings on the extracted tile and met
+every row; the lowest write margin there is 119.2 mV, at ss 1.08 V 0 C with
+fast passives.
 
 ### Planted faults
 
@@ -163,13 +213,17 @@ run applies to a copy of the project. Figures from the same whole run:
 |---|---|---|
 | wlen_clamp_polarity | the wordline-enable gate of ps_phase takes CLAMP for CLAMP_N | function_typical: 72 wrong bits at tt |
 | inp_stub | the inp drop of the drawn slice runs 1 um past its via | offset_nominal: -9.6 to -13.4 mV over the five corners |
-| wldrv_pullup_length | the wordline driver's pull-up is drawn 1.3 um long, not 0.13 um; it moves the model's t_half from 0.178 to 0.438 ns, and the model still agrees with the column | bitline_fall: 0.445 ns at tt |
-| precharge_clk | the precharge gate of ps_phase takes CLK for CLK_N; every word still reads right | bitline_fall: 0.691 ns at tt |
+| wldrv_pullup_length | the wordline driver's pull-up is drawn 1.3 um long, not 0.13 um; with the earlier 2.0 um pull-up it moved the model's t_half from 0.178 to 0.438 ns, and the model still agreed with the column | bitline_fall: 0.510 ns at tt |
+| precharge_clk | the precharge gate of ps_phase takes CLK for CLK_N; every word still reads right | bitline_fall: 0.731 ns at tt |
 | pmseq_sync_reset | the clamp flop of ps_pmseq takes RST_N as a synchronous reset | sequencer_reset: 3842 unknown output samples |
+| bitcell_pulldown_width (ps_bittile) | the bitcell's pull-downs are drawn at the pass gate's width, 0.32 um, in the cell script and the schematic alike, so DRC and LVS still pass | read_current (ps_bittile): 35.2 uA at ss 1.08 V 0 C |
 
 The model figures of wldrv_pullup_length are from the model bench at tt on a
-patched copy (`signoff sim signoff/periphsense.toml model --corner tt`), outside
-the whole run.
+patched copy of an earlier revision, with the wordline driver's earlier 2.0
+um pull-up and the schematic array (`signoff sim signoff/periphsense.toml
+model --corner tt`), outside the whole run; they were not rerun with the
+drawn array and the 4.0 um pull-up. The ps_bittile fault runs in that
+block's own configuration.
 
 ## Setup and use
 
@@ -252,9 +306,9 @@ at sf (`make -j2 twake`, extracted slice, ps_pmseq co-simulated).
 
 | testbench | what it runs | rows |
 |---|---|---|
-| macro | ps_core for 9 cycles from 16 stored words: checkerboard to word 0 and its inverse to word 15 with write-through checks, reads of 0, 15, 0, 15 (the address for the third read changes at the CLK fall), read of 0, write of its inverse to 0, read of 0; the bitline's fall of the first read | function_typical, function, bitline_split, bitline_split_low_supply, read_access_cold, read_access_hot, active_power, sae_to_output, bitline_fall |
+| macro | ps_core for 9 cycles from 16 stored words: checkerboard to word 0 and its inverse to word 15 with write-through checks, reads of 0, 15, 0, 15 (the address for the third read changes at the CLK fall), read of 0, write of its inverse to 0, read of 0; the bitline's fall of the first read on columns 0 (tier 0) and 15 (tier 3) | function_typical, function, bitline_split, bitline_split_low_supply, read_access_cold, read_access_hot, active_power, sae_to_output, bitline_fall |
 | decode | ps_core with 16 distinct words stored by .ic, read back at all 16 addresses | decode_all_words |
-| offset | ps_colslice with 16 idle cells on its bitlines, a 9-step search of the flipping split from each history, one mismatch sample a run, and one run with no mismatch | offset_sigma, offset_sigma_stretch, offset_nominal |
+| offset | ps_colslice with 16 idle cells, the drawn array's bitline wiring and the run to tier 3 on its bitlines, a 9-step search of the flipping split from each history, one mismatch sample a run, and one run with no mismatch | offset_sigma, offset_sigma_stretch, offset_nominal |
 | ncurve | the extracted bit tile's read N-curve and write-trip N-curve (wordline 80 mV below vdd, below the lowest VDDP of the macro), figures by tools/ncurve.tcl | read_svnm, write_trip_current |
 | wmargin | the extracted bit tile with BL ramped down from vdd over 100 ns, BLB at vdd and the wordline 80 mV below vdd; the BL voltage where Q and QB cross | write_margin |
 | sleep | ps_core with ps_pmseq co-simulated (d_cosim, output stages in kit transistors) and the routed ps_pmseq in kit transistors beside it, one run: reset asleep from the collapsed state, 1 us settled with CLK stopped, twenty clock periods averaged for the power-down current, PD released 3.0 ns before the rise R', wake-up read of word 11, read of word 5, then power-down entry with a write presented and blocked | wake_read, wake_q_held, entry_blocks_access, powerdown_current, powerdown_retention |
@@ -275,26 +329,35 @@ cores:
 
 | testbench | runs | time of one run |
 |---|---|---|
-| macro | 8 | 4.8 to 9.3 min |
-| sleep | 5 | 6.6 to 7.5 min |
-| decode | 1 | 8.6 min |
-| model | 1 | 2.3 min |
-| seq_sim, seq_flow | 1 each | 1 min and 1 s |
-| offset | 155 | about 14 s |
+| macro | 8 | 7.2 to 8.0 min, and 14.8 min at ff 1.08 V |
+| sleep | 5 | 10.4 to 11.0 min |
+| decode | 1 | 12.8 min |
+| model | 1 | 2.2 min |
+| seq_sim, seq_flow | 1 each | 66 s and under 1 s |
+| offset | 155 | 13 to 25 s, 15 s on average |
 | ncurve, wmargin | 150 each | under 1 s |
-| planted faults | 5 | 5.9 min for the five together |
+| array (ps_array) | 3 | 62 to 76 s |
+| bittile (ps_bittile) | 3 | under 1 s |
+| planted faults | 6 | 7.2 min for the five of periphsense together, 4 s for the tile's |
 
-The whole of `.ci/run` took 25 min 30 s on a clean clone of this revision
-on 8 cores (152 CPU-minutes), against the 30 minutes that CI aims at, with
-SIGNOFF PASS for both configurations; two runs of the two revisions before
-it took 26 min 7 s and 26 min 12 s. Run times vary on this machine: two
-earlier runs of the revision before the decode testbench took longer steps,
-with the same figures, took 26 min 43 s and 31 min 15 s (156 and 180
-CPU-minutes for the same runs). The decode run is on the critical path,
-because its row comes after the sampled rows; it now takes 7.8 min alone at
-tt instead of 9.2 min. The stock flow of ps_pmseq takes about 40 s. The t_wake
-sweep (`make -j2 twake`, 14 runs) took about 25 min, the setup and hold sweep
-(`make timing`) 10 min, `make plots` 12.5 min and `make model-records` 3 min.
+The whole of `.ci/run` took 35 min 34 s on a clean clone of this revision
+on 8 cores (205 CPU-minutes), with SIGNOFF PASS for all four
+configurations; `make test` took 35 min 33 s of it. This is over the 30
+minutes that CI aims at. Before the array was drawn the whole run took 25
+min 30 s (152 CPU-minutes). The extracted array made each macro, sleep and
+decode run slower (sleep 6.6 to 7.5 min became 10.4 to 11.0 min, decode 8.6
+min became 12.8 min), and the planted faults that run the macro at tt
+follow the spec rows. A macro run at tt with the extracted array, timed
+before the swap, took 8.2 min. The decode run is still on the critical
+path: it starts only after the macro and sleep runs, although its bench
+now stands first in the configuration. An earlier whole run of the same
+design took 38 min 2 s and failed, because the macro's operating point at
+ss took 13 minutes in gmin stepping and the run passed its 20 minutes; the
+bench now uses source stepping. The stock flow of ps_pmseq takes about 40
+s. Outside CI, the t_wake sweep (`make -j2 twake`, 14 runs) took about 25
+min, the setup and hold sweep (`make timing`) 10 min, `make plots` 12.5 min
+and `make model-records` 3 min, all before the array was drawn; `make power`
+took about 10 minutes.
 
 ## Files
 
