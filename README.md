@@ -234,6 +234,10 @@ make        # builds the netlists, draws the slice, tile and array, runs the flo
 make test   # the same builds, the rule script, tcltest, then `signoff run` whole on every configuration in signoff/
 ```
 
+On a fresh clone of this revision with an empty HOME, `make` took 7 min 42
+s (the flow about 40 s of it) and printed the macro's rows at tt, with
+sae_to_output shown as missed; `make test` is the whole run below.
+
 The project needs these tools of the machine, none of which it builds:
 
 | tool | use |
