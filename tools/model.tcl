@@ -194,8 +194,13 @@ proc model::write_deck {template path params} {
     close $out
 }
 
-# runs a deck in dir; a nonzero exit, an error line or a missing analysis fails
-proc model::ngspice {dir deck} {
+# runs a deck in dir; a nonzero exit, a line that matches one of patterns
+# (by default the model's own list) or a missing analysis fails
+proc model::ngspice {dir deck {patterns {}}} {
+    if {$patterns eq {}} {
+        set patterns {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)fatal}
+            {(?i)not available} {(?i)no such vector} {(?i)measure.*failed}}
+    }
     set log [file join $dir [file rootname $deck].log]
     set here [pwd]
     cd $dir
@@ -207,8 +212,7 @@ proc model::ngspice {dir deck} {
     if {$status} {
         error "ngspice $deck failed: $message"
     }
-    foreach pattern {{(?i)^\s*error} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)fatal}
-            {(?i)not available} {(?i)no such vector} {(?i)measure.*failed}} {
+    foreach pattern $patterns {
         foreach line [split $text \n] {
             if {[regexp $pattern $line]} {
                 error "ngspice $deck: $line"

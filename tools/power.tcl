@@ -622,34 +622,13 @@ proc power::report {result measured} {
     return [join $lines \n]
 }
 
-# runs ngspice on the deck in dir; a nonzero exit, an error line or a missing
-# analysis fails
+# runs ngspice on the deck in dir as the model bench runs its blocks; the
+# macro's log prints "errors = ...", so only an error line proper fails, and
+# an ignored line or a missing node fails too
 proc power::ngspice {dir deck} {
-    set dir [file normalize $dir]
-    set log [file join $dir [file rootname $deck].log]
-    set here [pwd]
-    cd $dir
-    set status [catch {exec ngspice -b $deck << "" > $log 2>@1} message]
-    cd $here
-    set channel [open $log r]
-    set text [read $channel]
-    close $channel
-    if {$status} {
-        error "ngspice $deck failed: $message"
-    }
-    foreach pattern {{(?i)^\s*error(:|\s|$)} {(?i)timestep too small} {(?i)simulation\(s\) aborted} {(?i)fatal}
-            {(?i)not available} {(?i)no such vector} {(?i)will be ignored} {(?i)non-existent node}
-            {(?i)measure.*failed}} {
-        foreach line [split $text \n] {
-            if {[regexp $pattern $line]} {
-                error "ngspice $deck: $line"
-            }
-        }
-    }
-    if {![regexp {No\. of Data Rows} $text]} {
-        error "ngspice $deck ran no analysis"
-    }
-    return $text
+    return [model::ngspice [file normalize $dir] $deck {{(?i)^\s*error(:|\s|$)} {(?i)timestep too small}
+        {(?i)simulation\(s\) aborted} {(?i)fatal} {(?i)not available} {(?i)no such vector}
+        {(?i)will be ignored} {(?i)non-existent node} {(?i)measure.*failed}}]
 }
 
 proc power::run {bench header netlist dir} {
@@ -765,12 +744,12 @@ proc power::table {found {split {}}} {
             if {$parts <= 0} {
                 error "the split run's slice draws no current"
             }
+            set read_parts [expr {[dict get $split e_read_precharge_fj] + [dict get $split e_read_wdrv_fj]
+                + [dict get $split e_read_senseamp_fj]}]
+            set write_parts [expr {[dict get $split e_write_precharge_fj] + [dict get $split e_write_wdrv_fj]
+                + [dict get $split e_write_senseamp_fj]}]
             foreach part {precharge wdrv senseamp} {
                 set share [expr {[dict get $split i_${part}_ua] / $parts}]
-                set read_parts [expr {[dict get $split e_read_precharge_fj] + [dict get $split e_read_wdrv_fj]
-                    + [dict get $split e_read_senseamp_fj]}]
-                set write_parts [expr {[dict get $split e_write_precharge_fj] + [dict get $split e_write_wdrv_fj]
-                    + [dict get $split e_write_senseamp_fj]}]
                 lappend rows [list "  [dict get $labels $part], scaled" \
                     [expr {$share * [dict get $found i_slice_ua]}] \
                     [expr {[dict get $split e_read_${part}_fj] / $read_parts * [dict get $found e_read_slice_fj]}] \
