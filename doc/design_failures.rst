@@ -375,3 +375,17 @@ None meets 0.8 ns, and none is kept: the slice's output buffer (1.2 / 0.6
 um in the drawn slice) drives SA_Q, and the drawn Q hold row decides where
 the latches sit. The row stays in signoff/pending with 0.883 ns, and the
 best attempt's 0.841 ns, until the Q hold row is drawn.
+
+Macro operating point at ss with the extracted array
+----------------------------------------------------
+
+The first whole run with the drawn array failed: the macro bench at ss 1.08
+V 0 C did not finish in its 20 minutes (`make test` on a clean clone, 38 min
+2 s in all). Its log showed that the operating point alone had taken 13
+minutes in gmin stepping, which the bench enters at once (noopiter) with a 1
+TOhm shunt on every node. Runs of that corner's deck with the transient cut
+to 0.5 ns found the operating point by source stepping instead (gminsteps=0)
+in 28 to 128 s at every corner of the macro's rows, while the deck as it
+was still ran in gmin stepping. The bench now steps the sources; the next
+whole run passed, with each macro run at 7.2 to 8.0 min (14.8 min at ff
+1.08 V).

@@ -118,8 +118,11 @@ read is right at every corner.
 Thirty samples read a sigma within roughly 0.74 to 1.26 of the true one, so
 the offset bench was also run with 100 samples at tt and ff (`signoff sim
 signoff/periphsense.toml offset --corner tt --samples 100`, and the same at
-ff), on the extracted slice: 4.72 mV at tt and 5.66 mV at ff, against 5.01 and
-5.81 mV over 30 samples in the whole run. The plan aimed the drawn
+ff), on the extracted slice of an earlier revision, before the array was
+drawn and with the slice's bitlines loaded by 26 um of Metal2 instead of the
+tier-3 run: 4.72 mV at tt and 5.66 mV at ff, against 5.01 and 5.81 mV over
+30 samples in that revision's whole run (5.02 and 5.82 mV in this one). The
+100-sample runs were not repeated with the tier-3 load. The plan aimed the drawn
 pair at 4.5 mV or less at ff, which is not reached; the binding 10 mV holds
 with margin, and the 6 mV stretch row holds over 30 samples. The histogram of
 the tt run is in the datasheet.
@@ -185,7 +188,9 @@ design-failure notes give the attempts.
 
 Each block's shortest testbench was run once at the crossings of the supply,
 temperature and passive ranges that the five corners leave out (`make -j3
-crossings`, outside CI). Every figure, with the run, is in
+crossings`, outside CI, on an earlier revision with the extracted slice and
+the schematic array; only the cell benches were rerun since, on the
+extracted tile). Every figure, with the run, is in
 [doc/crossings.rst](doc/crossings.rst). The crossings are ff at 1.08 V 85 C,
 ff at 1.32 V 0 C, ss 1.08 V 0 C with the kit's resistors, capacitors and HBTs
 at their fast end, and ff 1.32 V 85 C with them at their slow end. Every row
