@@ -352,7 +352,10 @@ cores:
 The whole of `.ci/run` took 35 min 34 s on a clean clone of this revision
 on 8 cores (205 CPU-minutes), with SIGNOFF PASS for all four
 configurations; `make test` took 35 min 33 s of it. This is over the 30
-minutes that CI aims at. Before the array was drawn the whole run took 25
+minutes that CI aims at. A second whole run, on a clean clone of the last
+revision in a folder with no shared lock beside it (so the lock check was
+not applicable), took 36 min 15 s with the same figures and verdicts.
+Before the array was drawn the whole run took 25
 min 30 s (152 CPU-minutes). The extracted array made each macro, sleep and
 decode run slower (sleep 6.6 to 7.5 min became 10.4 to 11.0 min, decode 8.6
 min became 12.8 min), and the planted faults that run the macro at tt
