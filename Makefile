@@ -27,13 +27,14 @@ $(GENERATED) &: netlist/ps_array.tcl
 	tclsh netlist/ps_array.tcl
 
 # drawn blocks and the schematics they are matched against
-LAYOUTS := ps_colslice ps_bittile ps_array
+LAYOUTS := ps_colslice ps_bittile ps_array ps_rowdec ps_ctrl ps_vddp ps_qholdrow
 
 layout: $(LAYOUTS:%=build/gds/%.gds) $(LAYOUTS:%=build/lvs/%.spice)
 
 build/gds/ps_bittile.gds build/gds/ps_array.gds: layout/ps_bitcell.tcl
+build/gds/ps_rowdec.gds build/gds/ps_ctrl.gds: layout/ps_gates.tcl
 
-$(LAYOUTS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl
+$(LAYOUTS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl layout/devices.tcl
 	@mkdir -p build/gds
 	@rm -f $@
 	cd build/gds && magic -dnull -noconsole -rcfile $(MAGICRC) ../../layout/$*.tcl </dev/null
@@ -42,6 +43,10 @@ $(LAYOUTS:%=build/gds/%.gds): build/gds/%.gds: layout/%.tcl
 build/lvs/ps_colslice.spice: netlist/ps_colslice.sp build/xschem/ps_precharge.spice build/xschem/ps_wdrv.spice build/xschem/ps_senseamp.spice
 build/lvs/ps_bittile.spice: netlist/ps_bittile.sp build/xschem/ps_bitcell.spice
 build/lvs/ps_array.spice: netlist/ps_array.sp build/xschem/ps_bitcell.spice
+build/lvs/ps_rowdec.spice: netlist/ps_rowdec.sp build/xschem/ps_nand2.spice build/xschem/ps_nand3.spice build/xschem/ps_wldrv.spice build/xschem/ps_wlclamp.spice
+build/lvs/ps_ctrl.spice: netlist/ps_ctrl.sp build/xschem/ps_inlatch.spice build/xschem/ps_phase.spice build/xschem/ps_wldrv.spice build/xschem/ps_nand2.spice build/xschem/ps_nand3.spice
+build/lvs/ps_vddp.spice: netlist/ps_vddp.sp build/xschem/ps_header.spice
+build/lvs/ps_qholdrow.spice: netlist/ps_qholdrow.sp build/xschem/ps_qhold.spice
 
 $(LAYOUTS:%=build/lvs/%.spice):
 	@mkdir -p build/lvs
@@ -90,9 +95,13 @@ power: netlists layout flow cosim
 	tclsh tools/power.tcl table build/power/power build/power/power_split | tee build/power/table.txt
 
 # pictures for the README and the datasheet, outside CI
-plots: build/gds/ps_colslice.gds build/gds/ps_array.gds netlists layout
-	$(PYTHON_EXE) tools/plot_layout.py $< doc/ps_colslice.png 560 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
-	$(PYTHON_EXE) tools/plot_layout.py build/gds/ps_array.gds doc/ps_array.png 720 $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp -1.15,-0.4,7.4,7.95
+LYP := $(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout/tech/sg13g2.lyp
+
+plots: netlists layout
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/ps_colslice.gds doc/ps_colslice.png 560 $(LYP)
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/ps_array.gds doc/ps_array.png 720 $(LYP) -1.15,-0.4,7.4,7.95
+	for cell in ps_rowdec ps_ctrl ps_vddp; do $(PYTHON_EXE) tools/plot_layout.py build/gds/$$cell.gds doc/$$cell.png 300 $(LYP) || exit 1; done
+	$(PYTHON_EXE) tools/plot_layout.py build/gds/ps_qholdrow.gds doc/ps_qholdrow.png 480 $(LYP)
 	@mkdir -p build/plots
 	signoff sim $(CONFIG) waveform --corner tt --out build/plots/waveform > build/plots/waveform.log 2>&1
 	gnuplot -e "data='build/plots/waveform/spec/waveform/tt/waveform.dat'; run='signoff sim waveform --corner tt, extracted ps_colslice'; out='doc/read_waveform.png'" tools/plot/read_waveform.gp
@@ -180,16 +189,17 @@ $(CROSSING_RUNS): crossing/%: netlists layout flow cosim
 tcltest:
 	tclsh tests/all.tcl
 
-# the configurations run side by side; each log is printed whole when all are done
+# The configurations run side by side. Each line is shown as it comes,
+# prefixed by its configuration's name, and kept whole in build/logs.
 signoff: netlists layout flow cosim
-	@mkdir -p build/logs; pids=(); logs=(); \
+	@mkdir -p build/logs; pids=(); \
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
-	  log=build/logs/$$(basename $$config .toml).log; \
-	  signoff run $$config > $$log 2>&1 & pids+=($$!); logs+=($$log); \
+	  name=$$(basename $$config .toml); \
+	  ( set -o pipefail; PYTHONUNBUFFERED=1 signoff run $$config 2>&1 | tee build/logs/$$name.log \
+	    | while IFS= read -r line; do printf '%s: %s\n' "$$name" "$$line"; done ) & pids+=($$!); \
 	done; \
 	status=0; for pid in "$${pids[@]}"; do wait $$pid || status=1; done; \
-	for log in "$${logs[@]}"; do echo "== $$log"; cat $$log; done; \
 	exit $$status
 
 test: netlists layout flow cosim kitrules tcltest signoff

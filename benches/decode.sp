@@ -2,6 +2,9 @@ periphsense decode bench: sixteen stored words read back at their sixteen addres
 
 .include ../netlist/ps_array.sp
 .include ../netlist/ps_rowdec.sp
+.include ../netlist/ps_ctrl.sp
+.include ../netlist/ps_vddp.sp
+.include ../netlist/ps_qholdrow.sp
 .include ../netlist/ps_colslice.sp
 .include ../netlist/ps_core.sp
 .include ../netlist/ps_array_preload.inc

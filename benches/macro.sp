@@ -2,6 +2,9 @@ periphsense macro bench: checkerboard and inverse written and read back through 
 
 .include ../netlist/ps_array.sp
 .include ../netlist/ps_rowdec.sp
+.include ../netlist/ps_ctrl.sp
+.include ../netlist/ps_vddp.sp
+.include ../netlist/ps_qholdrow.sp
 .include ../netlist/ps_colslice.sp
 .include ../netlist/ps_core.sp
 * Known stored words at the start. Without them the operating point has to

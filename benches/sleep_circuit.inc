@@ -1,5 +1,8 @@
 .include ../netlist/ps_array.sp
 .include ../netlist/ps_rowdec.sp
+.include ../netlist/ps_ctrl.sp
+.include ../netlist/ps_vddp.sp
+.include ../netlist/ps_qholdrow.sp
 .include ../netlist/ps_colslice.sp
 .include ../netlist/ps_core.sp
 .include ../netlist/ps_array_preload.inc
@@ -17,8 +20,8 @@
 .ic v(xcore.bl8)=0 v(xcore.blb8)=0 v(xcore.bl9)=0 v(xcore.blb9)=0 v(xcore.bl10)=0 v(xcore.blb10)=0 v(xcore.bl11)=0 v(xcore.blb11)=0 v(xcore.bl12)=0 v(xcore.blb12)=0 v(xcore.bl13)=0 v(xcore.blb13)=0 v(xcore.bl14)=0 v(xcore.blb14)=0 v(xcore.bl15)=0 v(xcore.blb15)=0
 
 * hold latches start with 0x0f0f on Q, the word of an earlier read
-.ic v(q0)={vdd*1} v(xcore.xhold0.x)={vdd*0} v(q1)={vdd*1} v(xcore.xhold1.x)={vdd*0} v(q2)={vdd*1} v(xcore.xhold2.x)={vdd*0} v(q3)={vdd*1} v(xcore.xhold3.x)={vdd*0} v(q4)={vdd*0} v(xcore.xhold4.x)={vdd*1} v(q5)={vdd*0} v(xcore.xhold5.x)={vdd*1} v(q6)={vdd*0} v(xcore.xhold6.x)={vdd*1} v(q7)={vdd*0} v(xcore.xhold7.x)={vdd*1}
-.ic v(q8)={vdd*1} v(xcore.xhold8.x)={vdd*0} v(q9)={vdd*1} v(xcore.xhold9.x)={vdd*0} v(q10)={vdd*1} v(xcore.xhold10.x)={vdd*0} v(q11)={vdd*1} v(xcore.xhold11.x)={vdd*0} v(q12)={vdd*0} v(xcore.xhold12.x)={vdd*1} v(q13)={vdd*0} v(xcore.xhold13.x)={vdd*1} v(q14)={vdd*0} v(xcore.xhold14.x)={vdd*1} v(q15)={vdd*0} v(xcore.xhold15.x)={vdd*1}
+.ic v(q0)={vdd*1} v(xcore.xqhold.xhold0_x)={vdd*0} v(q1)={vdd*1} v(xcore.xqhold.xhold1_x)={vdd*0} v(q2)={vdd*1} v(xcore.xqhold.xhold2_x)={vdd*0} v(q3)={vdd*1} v(xcore.xqhold.xhold3_x)={vdd*0} v(q4)={vdd*0} v(xcore.xqhold.xhold4_x)={vdd*1} v(q5)={vdd*0} v(xcore.xqhold.xhold5_x)={vdd*1} v(q6)={vdd*0} v(xcore.xqhold.xhold6_x)={vdd*1} v(q7)={vdd*0} v(xcore.xqhold.xhold7_x)={vdd*1}
+.ic v(q8)={vdd*1} v(xcore.xqhold.xhold8_x)={vdd*0} v(q9)={vdd*1} v(xcore.xqhold.xhold9_x)={vdd*0} v(q10)={vdd*1} v(xcore.xqhold.xhold10_x)={vdd*0} v(q11)={vdd*1} v(xcore.xqhold.xhold11_x)={vdd*0} v(q12)={vdd*0} v(xcore.xqhold.xhold12_x)={vdd*1} v(q13)={vdd*0} v(xcore.xqhold.xhold13_x)={vdd*1} v(q14)={vdd*0} v(xcore.xqhold.xhold14_x)={vdd*1} v(q15)={vdd*0} v(xcore.xqhold.xhold15_x)={vdd*1}
 
 * supplies
 vvdd vdd_source 0 {vdd}

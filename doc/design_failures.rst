@@ -389,3 +389,126 @@ in 28 to 128 s at every corner of the macro's rows, while the deck as it
 was still ran in gmin stepping. The bench now steps the sources; the next
 whole run passed, with each macro run at 7.2 to 8.0 min (14.8 min at ff
 1.08 V).
+
+Rule failures of the drawn periphery
+------------------------------------
+
+The first cuts of the row decoder, the control block, the header block and
+the hold row failed the kit's DRC deck in ways that recurred (``signoff run``
+on each block's configuration):
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - rule
+     - cause
+     - fix
+   * - ps_rowdec
+     - pSD.i, 96 places
+     - the well tie sat 0.27 um above the pull-up, inside the 0.30 um of pSD
+       that the kit grows around a PMOS gate
+     - tie moved to 0.40 um, pull-up lowered
+   * - ps_rowdec
+     - M1.c1, Cnt.b
+     - NMOS end contacts had no Metal1 overhang on two sides; tie cuts of
+       mirrored rows were 0.14 um apart
+     - Metal1 0.05 um past the cuts; cuts 0.09 um from the cell edge
+   * - ps_rowdec
+     - M1.b, M2.b, M3.d
+     - a via pad 5 nm wider than the VDDP strap; predecoder output stacks of
+       mirrored rows 0.10 um apart; a short Metal3 wordline stub
+     - strap 0.24 um wide; stacks raised; stub lengthened
+   * - ps_ctrl
+     - M1.d, Cnt.e, pSD.j in the latch
+     - poly contacts, Metal1 pads and the NMOS too close
+     - NMOS edge moved up to 0.50 um, larger via pads
+   * - ps_ctrl
+     - NW.a, NW.b, NW.c, NW.e
+     - the well reached only 0.20 um past the PMOS at row ends, and gate
+       wells touched at corners
+     - the well runs 0.15 um past each cell edge, and one well covers the
+       gate column
+   * - ps_ctrl
+     - M2.b, M3.b, V1.b, M3.d
+     - supply straps 0.15 um apart, two VDD vias at one shared edge, short
+       strap ends and pins
+     - strap pitch 0.50 um, one via an edge, longer straps and 0.5 um pins
+   * - ps_vddp
+     - M1.b, TV1.d
+     - the HDR_OFF via pad 0.14 um from the first source finger; the TopVia1
+       strip 0.3 um from the spine's ends
+     - via moved below the fingers; strip shortened
+   * - ps_qholdrow
+     - NW.e, M1.d, Cnt.g1
+     - well ties 0.1 to 0.2 um from the well ends; six small isolated pads
+       a latch; tie contacts 0.07 um from the input PMOS's pSD
+     - ties pulled in to 0.3 um; pads enlarged; the upper half moved up
+       0.1 um (height 13.0 um)
+
+Wordline crossing the clamp rail in the row decoder
+---------------------------------------------------
+
+The first LVS of ps_rowdec shorted every wordline to CLAMP: the Metal1 to
+Metal3 step of the wordline was placed over the CLAMP rail by a wrong
+offset. The step now sits 0.8 um to the right of the rail.
+
+ACCESS taken from the wrong side of the PD latch
+------------------------------------------------
+
+The first LVS of ps_ctrl did not match, because the ACCESS trunk tapped the
+PD latch's Q strap. ACCESS is the latch's QB, as in ps_core before the
+block was drawn; the trunk now taps the QB strap.
+
+Wordline-rise figure blind to a weak driver
+-------------------------------------------
+
+The row decoder's first row took the wordline at 50 % from WLEN at 50 %.
+With the driver's pull-up cut to one finger of four (the planted slip), it
+moved only from 0.184 to 0.249 ns at ss 1.08 V 0 C (``signoff run`` of
+ps_rowdec on a patched copy), because a smaller pull-up also unloads the
+NAND3. The figure now ends at 90 % of vdd: 0.244 ns, and 0.423 ns with the
+slip, against a limit of 0.32 ns.
+
+Stale netlists and layouts in block runs
+----------------------------------------
+
+Twice a block run judged an old file. The LVS source of ps_vddp was not
+rebuilt after the decap became six plates, and LVS passed against the
+single 45 um plate, because it compares the MIM's area only. The control
+block's latch and phase drawings were first split into files of their own
+that the GDS rule did not list, so an edit left a stale GDS. The LVS source
+is rebuilt by make from its netlist, and the control block is one script.
+
+Control testbench past its time in a fault run
+----------------------------------------------
+
+The control block's testbench took 43 s alone and passed its 2 minutes
+with nine simulations running side by side. Its largest step is now 50 ps
+(19 s, the same figure within 0.01 ps) and its limit 5 minutes.
+
+Latch enables and SAE pulse of the drawn control block
+------------------------------------------------------
+
+The first macro run at tt with every block extracted (``signoff sim
+signoff/periphsense.toml macro --corner tt``) read 68 wrong bits, although
+the control block had passed its own row. The latches did not close before
+the inputs changed at CLK rise + 0.3 ns: LE_N rose 0.67 ns after CLK at tt
+(1.03 ns at ss 1.08 V 0 C) against 0.19 ns on the schematic with 20 fF
+typed, so A0_Q followed the next address. LE and LE_N ran side by side on
+the latches' Metal3 straps and as neighbouring Metal4 trunks, with 65.4 fF
+between them of 105.8 and 135.6 fF in all, and complementary lines see such
+coupling twice. The extracted wiring on the delay chain (1 to 4 fF on
+nodes driven by 0.15 um devices up to 1.4 um long, about 120 ps a
+femtofarad) also stretched the SAE pulse from 1.86 to 2.38 ns at tt.
+
+Each latch now has one LE and one LE_N strap 2.7 um apart and each signal
+one trunk (coupling 6.3 fF, LE 38 fF and LE_N 51 fF in all); the LE
+pull-down of ps_phase is 2.0 um (was 1.5) and the LE_N pull-up 4.0 um in
+two fingers (was 2.0), and the last stage of the delay chain is 0.6 um long
+(was 1.4). On the extraction LE_N now rises 0.21 ns after CLK at tt and
+0.31 ns at ss, and the pulse is 1.82 ns at tt (0.98 to 1.04 times the
+first schematic's over the three corners). The block's row, ctrl_timing,
+now changes the inputs after each rise and fails on a hold failure or a
+pulse outside 1220 to 2970 ps; on the first extraction it failed at every
+corner.

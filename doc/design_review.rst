@@ -532,3 +532,92 @@ extracted array and slice and every other block schematic.
        of the macro run's deck). The attempts are in the design-failure
        notes.
      - bitline_fall at tt, on column 15.
+
+Review of the drawn periphery
+-----------------------------
+
+Drawing the row decoder, the control block, the header with its decap and
+the hold row changed how the planted circuit faults reach the simulated
+netlist, which wiring is typed, and the shape of the left column. "Macro at
+tt" below is ``signoff sim signoff/periphsense.toml macro --corner tt`` on
+this revision with every block of ps_core extracted; "block run" is
+``signoff run`` of the block's own configuration.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 30 22
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D2
+     - wlen_clamp_polarity and precharge_clk patched the ps_phase
+       schematic and wldrv_pullup_length the ps_wldrv schematic. With the
+       control block and the row decoder drawn, the macro simulates their
+       extractions, which a schematic patch does not reach, so the faults
+       would pass. The length slip (pull-up 1.3 um long) also cannot be
+       carried into the layout: four 1.3 um gates widen the driver by about
+       4.7 um, so the patched layout overlaps its neighbours and no longer
+       matches.
+     - serious
+     - Each fault is one patch that makes the same slip in the layout
+       script and in the schematic, built by ``make netlists layout``. In
+       ps_ctrl.tcl the gate jumper of M6 and M8 lands on the CLAMP track
+       beside CLAMP_N, and those of M37 and M39 on the CLK track beside
+       CLK_N; LVS of ps_ctrl matches under each (block runs on patched
+       copies). The driver's slip keeps the footprint: the pull-up is drawn
+       with one finger of 1.0 um where four are needed, in ps_gates.tcl and
+       ps_wldrv.sch (tests/faults/wldrv_pullup_fingers.patch); LVS of the
+       row decoder matches under it, and its own row reads 0.423 ns at ss
+       1.08 V 0 C against 0.32 ns. The model's block runs take ps_wldrv
+       from its schematic, so this fault still moves the model: t_half
+       0.285 to 0.332 ns and the slope -1914 to -1223 mV/ns at tt (``signoff
+       sim signoff/periphsense.toml model --corner tt`` on a patched copy,
+       extracted slice, schematic row path), while model_t_half stays met
+       (5.52 %).
+     - The fault check of the whole run: FAULT_FIGURES.
+   * - R3
+     - Once the blocks are drawn, the typed loads inside them (LE and LE_N
+       along 21 latches, 100 um; WLEN, CLAMP and the predecode lines along
+       16 row slices, 51.1 um; HOLD along 16 hold latches, 48.4 um) would
+       count twice, and ideal capacitors would fail the blocks' LVS.
+     - minor
+     - Those runs come from the extractions of ps_ctrl, ps_rowdec and
+       ps_qholdrow, and their typed loads left ps_core and ps_rowdec.sp.
+       ps_core keeps, with their reasons, the runs between blocks: the
+       bitlines to their tiers, the SAE, PRE_N and WEN spine (71.8 um),
+       WLEN, CLAMP and HOLD from the control block (10 um each), the
+       latched address to the predecoders (15 um), D to each tier and SA_Q
+       to the hold row. Macro at tt with the drawn blocks: R3_FIGURES.
+     - Every macro row.
+   * - A3
+     - The decap beside the header makes ps_vddp 20 by 191.4 um: 2025 um2
+       of MIM in a 20 um column is at least 101 um tall, and the core's left
+       column has about 92 um below the array for the control block and the
+       header together.
+     - serious
+     - The block is signed off as drawn, with its header_dip row, and the
+       core is not assembled from it as it stands: the assembly places the
+       plates over the row decoder and the control block (C2), which leaves
+       the header alone beside the control block.
+     - Not covered yet: the assembled core.
+   * - A4
+     - The blocks were drawn side by side, so their facing pins do not line
+       up: the control block's upper pins lie at other x than the row
+       decoder's lower pins, and the hold row's SA_Q pins at x = 2.4 i +
+       0.3 um against the slices' Q pins at 1.38 um within each 9.6 um.
+     - minor
+     - The assembly jogs each of these nets in the channel between the two
+       blocks; the typed loads of ps_core already count the runs.
+     - Not covered yet: the assembled core's LVS.
+   * - K1
+     - The rule script stopped with "LU.b has nothing to measure" on
+       ps_vddp, whose only devices are the header's PMOS in their well, so
+       the rule check of every drawn block could not pass.
+     - minor
+     - A cell with Activ but no N+ outside the n-well prints LU.b as not
+       applicable and goes on to the spacing rules; a cell with no Activ
+       still fails. A test case of a PMOS alone is in tests/kitrules.test.
+     - tcltest; ``make kitrules``.

@@ -1,43 +1,12 @@
 .subckt ps_core CLK A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15 Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 PD HDR_OFF CLAMP VDD VSS
 
 * periphery rail
-xheader HDR_OFF VDDP VDD ps_header
-xdecap VDDP VSS cap_cmim w=45u l=45u
+xvddp HDR_OFF VDDP VDD VSS ps_vddp
 
-* access block: PD, taken while CLK is low, stops the next access but lets
-* SAE finish the one before, so CLAMP can follow the next rising edge
-xclock_inv CLK CLK_N VDDP VDD VSS ps_wldrv
-xlatch_pd PD CLK_N CLK PD_Q ACCESS VDDP VDD VSS ps_inlatch
-
-* phases
-xphase CLK CLAMP ACCESS WLEN PRE_N SAE LE LE_N VDDP VDD VSS ps_phase
-
-* input latches
-xlatch_a0 A0 LE LE_N A0_Q A0_QB VDDP VDD VSS ps_inlatch
-xlatch_a1 A1 LE LE_N A1_Q A1_QB VDDP VDD VSS ps_inlatch
-xlatch_a2 A2 LE LE_N A2_Q A2_QB VDDP VDD VSS ps_inlatch
-xlatch_a3 A3 LE LE_N A3_Q A3_QB VDDP VDD VSS ps_inlatch
-xlatch_we WE LE LE_N WE_Q WE_QB VDDP VDD VSS ps_inlatch
-xlatch_d0 D0 LE LE_N D0_Q D0_QB VDDP VDD VSS ps_inlatch
-xlatch_d1 D1 LE LE_N D1_Q D1_QB VDDP VDD VSS ps_inlatch
-xlatch_d2 D2 LE LE_N D2_Q D2_QB VDDP VDD VSS ps_inlatch
-xlatch_d3 D3 LE LE_N D3_Q D3_QB VDDP VDD VSS ps_inlatch
-xlatch_d4 D4 LE LE_N D4_Q D4_QB VDDP VDD VSS ps_inlatch
-xlatch_d5 D5 LE LE_N D5_Q D5_QB VDDP VDD VSS ps_inlatch
-xlatch_d6 D6 LE LE_N D6_Q D6_QB VDDP VDD VSS ps_inlatch
-xlatch_d7 D7 LE LE_N D7_Q D7_QB VDDP VDD VSS ps_inlatch
-xlatch_d8 D8 LE LE_N D8_Q D8_QB VDDP VDD VSS ps_inlatch
-xlatch_d9 D9 LE LE_N D9_Q D9_QB VDDP VDD VSS ps_inlatch
-xlatch_d10 D10 LE LE_N D10_Q D10_QB VDDP VDD VSS ps_inlatch
-xlatch_d11 D11 LE LE_N D11_Q D11_QB VDDP VDD VSS ps_inlatch
-xlatch_d12 D12 LE LE_N D12_Q D12_QB VDDP VDD VSS ps_inlatch
-xlatch_d13 D13 LE LE_N D13_Q D13_QB VDDP VDD VSS ps_inlatch
-xlatch_d14 D14 LE LE_N D14_Q D14_QB VDDP VDD VSS ps_inlatch
-xlatch_d15 D15 LE LE_N D15_Q D15_QB VDDP VDD VSS ps_inlatch
-
-* write enable, from WLEN so that it drops with the wordline
-xwen_nand WE_Q WLEN WEN_N VDDP VDD VSS ps_nand2
-xwen_drv WEN_N WEN VDDP VDD VSS ps_wldrv
+* input latches, phases, write enable and the always-on output hold control
+xctrl CLK PD CLAMP A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
++ A0_Q A0_QB A1_Q A1_QB A2_Q A2_QB A3_Q A3_QB WLEN PRE_N SAE WEN HOLD
++ D0_Q D1_Q D2_Q D3_Q D4_Q D5_Q D6_Q D7_Q D8_Q D9_Q D10_Q D11_Q D12_Q D13_Q D14_Q D15_Q VDDP VDD VSS ps_ctrl
 
 * rows
 xrowdec A0_Q A0_QB A1_Q A1_QB A2_Q A2_QB A3_Q A3_QB WLEN CLAMP WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15 VDDP VDD VSS ps_rowdec
@@ -61,36 +30,13 @@ xcol13 BL13 BLB13 PRE_N SAE WEN D13_Q SA_Q13 VDDP VDD VSS ps_colslice
 xcol14 BL14 BLB14 PRE_N SAE WEN D14_Q SA_Q14 VDDP VDD VSS ps_colslice
 xcol15 BL15 BLB15 PRE_N SAE WEN D15_Q SA_Q15 VDDP VDD VSS ps_colslice
 
-* output hold, always on; set by CLAMP and cleared by the SAE of the first
-* access after it. The arm latch keeps the SAE that the wake-up ramp can make
-* before that access from clearing it.
-xhold_inv CLAMP CLAMP_N VDD VDD VSS ps_wldrv
-xarm_inv WLEN WLEN_N VDD VDD VSS ps_wldrv
-xarm_set WLEN_N ARMED_N ARMED VDD VDD VSS ps_nand2
-xarm_clear CLAMP_N ARMED ARMED_N VDD VDD VSS ps_nand2
-xhold_reset SAE CLAMP_N ARMED RESET_N VDD VDD VSS ps_nand3
-xhold_set CLAMP_N HOLD_N HOLD VDD VDD VSS ps_nand2
-xhold_clear RESET_N HOLD HOLD_N VDD VDD VSS ps_nand2
-xhold0 SA_Q0 HOLD Q0 VDD VSS ps_qhold
-xhold1 SA_Q1 HOLD Q1 VDD VSS ps_qhold
-xhold2 SA_Q2 HOLD Q2 VDD VSS ps_qhold
-xhold3 SA_Q3 HOLD Q3 VDD VSS ps_qhold
-xhold4 SA_Q4 HOLD Q4 VDD VSS ps_qhold
-xhold5 SA_Q5 HOLD Q5 VDD VSS ps_qhold
-xhold6 SA_Q6 HOLD Q6 VDD VSS ps_qhold
-xhold7 SA_Q7 HOLD Q7 VDD VSS ps_qhold
-xhold8 SA_Q8 HOLD Q8 VDD VSS ps_qhold
-xhold9 SA_Q9 HOLD Q9 VDD VSS ps_qhold
-xhold10 SA_Q10 HOLD Q10 VDD VSS ps_qhold
-xhold11 SA_Q11 HOLD Q11 VDD VSS ps_qhold
-xhold12 SA_Q12 HOLD Q12 VDD VSS ps_qhold
-xhold13 SA_Q13 HOLD Q13 VDD VSS ps_qhold
-xhold14 SA_Q14 HOLD Q14 VDD VSS ps_qhold
-xhold15 SA_Q15 HOLD Q15 VDD VSS ps_qhold
+* output hold, always on
+xqhold SA_Q0 SA_Q1 SA_Q2 SA_Q3 SA_Q4 SA_Q5 SA_Q6 SA_Q7 SA_Q8 SA_Q9 SA_Q10 SA_Q11 SA_Q12 SA_Q13 SA_Q14 SA_Q15 HOLD
++ Q0 Q1 Q2 Q3 Q4 Q5 Q6 Q7 Q8 Q9 Q10 Q11 Q12 Q13 Q14 Q15 VDD VSS ps_qholdrow
 
 * Wiring between blocks, typed until the core is drawn. Lengths come from the
 * floorplan of the drawn core, at 0.2 fF/um on Metal2 and Metal3. The wiring
-* inside the array and the slices is in their extractions.
+* inside the drawn blocks is in their extractions.
 
 * bitlines from the array's edge to the slices: 5 um down the jog channel and
 * 2.4 um across for each tier at 0.2 fF/um, then 20.6 um of Metal5 over the
@@ -142,18 +88,16 @@ cw_sae SAE VSS 14.36f
 cw_pre PRE_N VSS 14.36f
 cw_wen WEN VSS 14.36f
 
-* latch enables along 21 latches at a 4.8 um pitch, 100 um
-cw_le LE VSS 20.00f
-cw_le_n LE_N VSS 20.00f
+* WLEN and CLAMP from the control block to the row decoder, 10 um; their runs
+* along the row slices are in the row decoder's extraction. HOLD from the
+* control block to the hold row, 10 um; its run along the row is in the hold
+* row's extraction.
+cw_wlen WLEN VSS 2.00f
+cw_clamp CLAMP VSS 2.00f
+cw_hold HOLD VSS 2.00f
 
-* WLEN and CLAMP along the 16 row slices at a 2.57 um pitch and 10 um from the
-* control block, 51.1 um; HOLD along 16 hold latches at the 2.4 um column
-* pitch and 10 um, 48.4 um
-cw_wlen WLEN VSS 10.22f
-cw_clamp CLAMP VSS 10.22f
-cw_hold HOLD VSS 9.68f
-
-* address latches to the predecoders in the control block, 15 um
+* address latches in the control block to the predecoders in the row
+* decoder above it, 15 um
 cw_a0 A0_Q VSS 3.00f
 cw_a0b A0_QB VSS 3.00f
 cw_a1 A1_Q VSS 3.00f

@@ -86,15 +86,4 @@ xsel15 WLEN PA3 PB3 wlb15 VDDP VDD VSS ps_nand3
 xdrv15 wlb15 WL15 VDDP VDD VSS ps_wldrv
 xclamp15 WL15 CLAMP VSS ps_wlclamp
 
-* predecode lines along the 16 row slices at a 2.57 um pitch and 10 um from
-* the predecoders in the control block, 51.1 um of Metal2 at 0.2 fF/um, typed
-* until the core is drawn
-cw_pa0 PA0 VSS 10.22f
-cw_pa1 PA1 VSS 10.22f
-cw_pa2 PA2 VSS 10.22f
-cw_pa3 PA3 VSS 10.22f
-cw_pb0 PB0 VSS 10.22f
-cw_pb1 PB1 VSS 10.22f
-cw_pb2 PB2 VSS 10.22f
-cw_pb3 PB3 VSS 10.22f
 .ends

@@ -221,6 +221,12 @@ test kitrules-5.5 {cell without Activ} -body {
     list $status [string match {*no Activ*} $errors] [string match *pass* $output]
 } -result {2 1 0}
 
+test kitrules-5.9 {PMOS alone: LU.b not applicable, spacing still measured} -body {
+    lassign [kitrules_run kitrules_pmos_only.mag] status output errors
+    list $status [string match "*LU.b*not applicable*" $output] \
+        [string match "*result: pass (measured M*" $output] [string match "*measured LU.b*" $output]
+} -result {0 1 1 0}
+
 test kitrules-5.6 {Magic not on PATH} -body {
     set kitrulesEnvironment [list PATH=/nonexistent]
     lassign [kitrules_run kitrules_lu_near.mag] status output errors

@@ -792,15 +792,18 @@ proc check_latchup {layers unit} {
         set $name [region [expr {[dict exists $layers $layer] ? [dict get $layers $layer] : {}}]]
     }
 
+    # A block of PMOS alone (a header in its well) has no N+ for LU.b to
+    # reach; that is said, and the spacing rules still run.
     set nplus [boolean andnot [boolean andnot $active $well] $select]
     if {![llength $nplus]} {
-        fail "no N+ Activ outside NWell (Activ not under pSD) in the cell; LU.b has nothing to measure"
+        puts [format "%-10s no N+ Activ outside NWell (Activ not under pSD): not applicable" LU.b]
+        return {0 0}
     }
 
     set ties [pieces_touching [boolean andnot [boolean and $active $select] $well] $contacts]
     if {![llength $ties]} {
         puts [format "%-10s no substrate tie (Activ under pSD outside NWell with Cont), limit %g um: fail" LU.b $luLimit]
-        return 1
+        return {1 1}
     }
 
     lassign [farthest_point [rectangles $nplus] $ties [expr {0.001 / $unit}]] distance x y
@@ -808,7 +811,7 @@ proc check_latchup {layers unit} {
     set verdict [expr {$distance > $luLimit ? "fail" : "pass"}]
     puts [format "%-10s worst %.3f um at (%.3f, %.3f), limit %g um: %s" \
         LU.b $distance [expr {$x * $unit}] [expr {$y * $unit}] $luLimit $verdict]
-    return [expr {$verdict eq "fail"}]
+    return [list [expr {$verdict eq "fail"}] 1]
 }
 
 # wide-line spacing
@@ -988,13 +991,16 @@ if {$extension eq ".cif"} {
 lassign [read_cif $cifFile] unit layers
 puts "cell $cellName from [file tail $layout]"
 
-set latchupFailed [check_latchup $layers $unit]
+lassign [check_latchup $layers $unit] latchupFailed latchupMeasured
 lassign [check_spacing $layers $unit] spacingViolations measured
+if {$latchupMeasured} {
+    set measured [linsert $measured 0 LU.b]
+}
 
 set violations [expr {$latchupFailed + $spacingViolations}]
 if {$violations} {
     puts "result: $violations violation[expr {$violations == 1 ? {} : {s}}]"
     exit 1
 }
-puts "result: pass (measured LU.b, [join $measured {, }])"
+puts "result: pass (measured [join $measured {, }])"
 exit 0

@@ -14,9 +14,10 @@ namespace eval power {
     variable core ps_core
     variable slice ps_colslice
 
-    # ps_core's two supply nets and the header between them
+    # ps_core's two supply nets and the blocks that hold the header between
+    # them, before and after the header and decap became one block
     variable rails {VDD VDDP}
-    variable header xcore.xheader
+    variable header {xcore.xvddp xcore.xheader}
 
     # clock period and the last write of the macro sequence (the inverse word
     # over word 0); the read window is the one of the macro's active power
@@ -26,6 +27,7 @@ namespace eval power {
     # blocks by flattened instance name, first match wins
     variable groups {
         array     {xcore.xarray}
+        control   {xcore.xctrl}
         latches   {xcore.xlatch_*}
         clock     {xcore.xclock_inv xcore.xphase}
         rowdec    {xcore.xrowdec}
@@ -34,12 +36,13 @@ namespace eval power {
         wdrv      {xcore.xcol*.xwrite}
         senseamp  {xcore.xcol*.xsense}
         slice     {xcore.xcol*}
-        qhold     {xcore.xhold* xcore.xarm*}
-        header    {xcore.xheader xcore.xdecap}
+        qhold     {xcore.xqhold xcore.xhold* xcore.xarm*}
+        header    {xcore.xvddp xcore.xheader xcore.xdecap}
     }
 
     variable labels {
         array     "array, 16 x 16 cells (VDD)"
+        control   "control block: latches, phases, write enable, hold control"
         latches   "input latches, 21 and PD"
         clock     "clock inverter and ps_phase"
         rowdec    "predecode, row drivers, clamps"
@@ -547,7 +550,7 @@ proc power::figures {table probes rail_nets window} {
         }
         dict set current $key [expr {[dict get $current $key] + $sign * [mean $times $values $t0 $t1]}]
         dict set write $key [expr {[dict get $write $key] + $sign * [mean $times $values $w0 $w1]}]
-        if {$element eq $header && $net eq $rail_vddp} {
+        if {$element in $header && $net eq $rail_vddp} {
             set drop {}
             foreach v [column $table $rail_vdd] vp [column $table $rail_vddp] i $values {
                 lappend drop [expr {-$sign * $i * ($v - $vp)}]

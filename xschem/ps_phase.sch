@@ -87,8 +87,8 @@ C {lab_pin.sym} 2280 400 0 0 {name=l45 lab=CLK}
 C {lab_pin.sym} 2320 370 0 0 {name=l46 lab=l1}
 C {lab_pin.sym} 2320 430 0 0 {name=l47 lab=LE}
 C {lab_pin.sym} 2320 400 0 0 {name=l48 lab=VDD}
-T {1.5/0.13: le falls 60 ps after clk for hold} 140 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M13 l=0.13u w=1.5u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {2.0/0.13: le falls soon after clk for hold, with about 40 fF of drawn wiring on le} 140 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 200 600 0 0 {name=M13 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 180 600 0 0 {name=l49 lab=CLK}
 C {lab_pin.sym} 220 570 0 0 {name=l50 lab=LE}
 C {lab_pin.sym} 220 630 0 0 {name=l51 lab=VSS}
@@ -99,13 +99,13 @@ C {lab_pin.sym} 880 600 0 0 {name=l53 lab=WLEN}
 C {lab_pin.sym} 920 570 0 0 {name=l54 lab=LE}
 C {lab_pin.sym} 920 630 0 0 {name=l55 lab=VSS}
 C {lab_pin.sym} 920 600 0 0 {name=l56 lab=VSS}
-T {2.0/1.0: le_n rises 0.14 ns after clk for hold} 1540 520 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M15 l=0.13u w=2.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
+T {4.0/1.0: le_n must close the latch inputs before they change 0.3 ns after clk; about 50 fF of drawn wiring on le_n} 1540 520 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_pmos.sym} 1600 600 0 0 {name=M15 l=0.13u w=4.0u ng=1 m=1 model=sg13_lv_pmos spiceprefix=X}
 C {lab_pin.sym} 1580 600 0 0 {name=l57 lab=LE}
 C {lab_pin.sym} 1620 570 0 0 {name=l58 lab=VDDP}
 C {lab_pin.sym} 1620 630 0 0 {name=l59 lab=LE_N}
 C {lab_pin.sym} 1620 600 0 0 {name=l60 lab=VDD}
-T {2.0/1.0: le_n rises 0.14 ns after clk for hold} 2240 520 0 0 0.2 0.2 {}
+T {4.0/1.0: le_n rises soon after clk for hold} 2240 520 0 0 0.2 0.2 {}
 C {sg13g2_pr/sg13_lv_nmos.sym} 2300 600 0 0 {name=M16 l=0.13u w=1.0u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 2280 600 0 0 {name=l61 lab=LE}
 C {lab_pin.sym} 2320 570 0 0 {name=l62 lab=LE_N}
@@ -189,8 +189,8 @@ C {lab_pin.sym} 180 1400 0 0 {name=l113 lab=d6}
 C {lab_pin.sym} 220 1370 0 0 {name=l114 lab=VDDP}
 C {lab_pin.sym} 220 1430 0 0 {name=l115 lab=d7}
 C {lab_pin.sym} 220 1400 0 0 {name=l116 lab=VDD}
-T {long pull-down 0.15/1.4: sae width 1.5 ns} 840 1320 0 0 0.2 0.2 {}
-C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=M30 l=1.4u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
+T {0.15/0.6: the drawn wiring, 3 fF on d7 and about 1 fF on d3, d5 and d6, widens sae by a third; drawn, sae is 1.8 ns wide at tt} 840 1320 0 0 0.2 0.2 {}
+C {sg13g2_pr/sg13_lv_nmos.sym} 900 1400 0 0 {name=M30 l=0.6u w=0.15u ng=1 m=1 model=sg13_lv_nmos spiceprefix=X}
 C {lab_pin.sym} 880 1400 0 0 {name=l117 lab=d6}
 C {lab_pin.sym} 920 1370 0 0 {name=l118 lab=d7}
 C {lab_pin.sym} 920 1430 0 0 {name=l119 lab=VSS}

@@ -58,6 +58,13 @@ save_mag kitrules_lu_notie {
     {psd 0 0 1 1}
     {metal1 10 0 11 1}
 }
+# a PMOS in its well with a well tie and no N+ outside the well
+save_mag kitrules_pmos_only {
+    {nwell 0 0 10 4}
+    {pdiff 2 1 6 2}
+    {nsd 7 1 8 2}
+    {metal1 10 0 10.5 5}
+}
 save_mag kitrules_metal_only {
     {metal1 10 0 10.5 5}
 }
