@@ -13,16 +13,19 @@ wake-up returns the stored word with no dummy cycle. A power-mode sequencer
 in standard cells (ps_pmseq) orders the clamps and the header from a single
 power-down request.
 
-Every figure below names the run that made it and its view. The drawn
-blocks are the column slice, the bit tile and the array; a run simulates
-each drawn block in it as its Magic extraction (wiring capacitance, no
-wiring resistance) and every other block from its schematic. "Extracted"
-means the extracted slice, and, in the macro, decode and sleep benches, the
-extracted array with it; "tile" means the extracted bit tile; "schematic"
-means a run with no drawn block in it; "model" means the real-number
-SystemVerilog model. "Whole run" is `make test` of this revision (the
-sign-off run of CI). Figures from an earlier revision, before the array was
-drawn, say so.
+Every figure below names the run that made it and its view. Every block of
+ps_core is drawn (column slice, bit tile, array, row decoder, control block,
+header with its decap, Q hold row); a run simulates each drawn block in it
+as its Magic extraction (wiring capacitance, no wiring resistance), and
+ps_core types only the wiring between blocks. "Extracted" means, in the
+macro, decode and sleep benches, ps_core with every block extracted, and
+in the offset, model and slice benches the extracted slice; "tile" means
+the extracted bit tile; "schematic" means a run with no drawn block in it;
+"model" means the real-number SystemVerilog model. "Whole run" is `make
+test` of this revision (the sign-off run of CI). Figures from an earlier
+revision say so: "the previous revision" is the one with the array and
+slice drawn and the row decoder, control block, header and hold row still
+schematic.
 
 Block diagram
 -------------
@@ -328,7 +331,11 @@ Active power by block
 
 `make power` runs the macro bench's sequence at tt with a current probe on
 every supply pin of ps_core's blocks (tools/power.tcl, signoff sim of the
-power bench; extracted array and slice, every other block schematic). Each
+power bench). The table is from the previous revision (extracted array and
+slice, every other block schematic, 399.8 uW in all) and was not rerun with
+the drawn control block and row decoder, which raised active power to
+ACTIVE_NOW uW in the whole run; the power script now groups the control
+block's extraction as one block. Each
 block's current is averaged over the read window of active_power (four
 reads, 30 to 70 ns), and its energy is taken over one read and over the
 write cycle (80 to 90 ns). The blocks add up to the supply current to within
@@ -338,7 +345,7 @@ current is shared out in that run's proportions; those three rows are
 marked "scaled". Energy is from the supply at vdd; the header's own loss
 (8.39 uW) falls into the blocks on VDDP.
 
-.. list-table:: Active power by block, tt 1.2 V 27 C, 100 MHz (make power on this revision)
+.. list-table:: Active power by block, tt 1.2 V 27 C, 100 MHz (make power on the previous revision)
    :header-rows: 1
    :widths: 40 15 15 15 15
 
@@ -730,8 +737,10 @@ array. Extracted wiring against the typed loads that it replaced:
      - 14.24 fF
      - 7.68 fF
 
-The other blocks are not drawn yet; ps_core types the wiring between
-blocks from the floorplan, each run with its length.
+The row decoder, the control block, the header with its decap and the Q
+hold row are drawn too; their layouts, areas and own rows are in the
+layout document (doc/layout.rst). ps_core types the wiring between blocks
+from the floorplan, each run with its length.
 
 .. image:: ps_array.png
 

@@ -235,10 +235,10 @@ control block (see the design review).
 Its row, header_dip, is VDDP's lowest point below its settled level when a
 triangular current standing for the precharge of 16 bitlines (2.8 mA scaled
 with vdd, 16 times 55 fF times vdd of charge) is drawn through the header.
-The bound is 10 to 55 mV. A header of half the width reads 68.3 mV at tt,
-and an unloaded run reads 0. The dip is set by the header: halving the
-decap moved it only from 40.2 to 43.5 mV at tt, because the pulse is 0.75 ns
-long.
+The bound is 10 to 55 mV. In block runs at tt on copies of the block, a
+header of half the width read 68.3 mV, and an unloaded run reads 0. The dip
+is set by the header: halving the decap moved it only from 40.2 to 43.5 mV
+at tt in the same kind of run, because the pulse is 0.75 ns long.
 
 Q hold row
 ----------

@@ -638,7 +638,7 @@ proc gate {name k x} {
 }
 proc bus_track {i} { expr {0.35 + 0.45 * $i} }
 set tracks {WLEN 0 WE_Q 1 CLK 2 CLK_N 3 CLAMP 4 CLAMP_N 5 WLEN_N 6 ARMED 7 ARMED_N 8
-    SAE 9 RESET_N 10 HOLD 11 HOLD_N 12}
+    SAE 9 RESET_N 10 HOLD_I 11 HOLD_N 12}
 
 # input from a bus track on metal1
 proc feed {signal k y x1} {
@@ -706,11 +706,16 @@ nand_out RESET_N 6
 gate ps_nand2 7 $bus
 feed CLAMP_N 7 1.465 [expr {$bus + 0.45}]
 feed HOLD_N 7 0.955 [expr {$bus + 0.45}]
-nand_out HOLD 7
+nand_out HOLD_I 7
 gate ps_nand2 8 $bus
 feed RESET_N 8 1.465 [expr {$bus + 0.45}]
-feed HOLD 8 0.955 [expr {$bus + 0.45}]
+feed HOLD_I 8 0.955 [expr {$bus + 0.45}]
 nand_out HOLD_N 8
+
+# HOLD's own driver beside the latch, on VDD
+gate ps_wldrv 8 $drive
+rect metal1 [expr {$drive + 0.59}] [gate_y 8 2.00] [expr {$drive + 0.75}] [gate_y 8 2.40]
+rect metal1 [expr {$bus + 3.50}] [gate_y 8 2.30] [expr {$drive + 0.30}] [gate_y 8 $pitch]
 
 # WEN and HOLD leave on metal3 to the right edge
 set wen_hop [expr {$drive + 4.70}]
@@ -719,8 +724,12 @@ rect metal1 [expr {$wen_hop - 0.155}] [gate_y 0 0.22] [expr {$wen_hop + 0.155}] 
 stack $wen_hop [gate_y 0 0.55] h h
 hwire metal3 [gate_y 0 0.55] $wen_hop $wire_end
 pin WEN metal3 [expr {$right_edge - 0.30}] [expr {[gate_y 0 0.55] - 0.10}] $right_edge [expr {[gate_y 0 0.55] + 0.10}]
-set hold_y [gate_y 7 0.70]
-hwire metal3 $hold_y [expr {$bus + 4.40}] $wire_end
+set hold_hop [expr {$drive + 4.70}]
+set hold_y [gate_y 8 0.55]
+rect metal1 [expr {$drive + 4.40}] [gate_y 8 0.22] [expr {$hold_hop + 0.155}] [gate_y 8 0.38]
+rect metal1 [expr {$hold_hop - 0.155}] [gate_y 8 0.22] [expr {$hold_hop + 0.155}] [gate_y 8 0.655]
+stack $hold_hop $hold_y h h
+hwire metal3 $hold_y $hold_hop $wire_end
 pin HOLD metal3 [expr {$right_edge - 0.30}] [expr {$hold_y - 0.10}] $right_edge [expr {$hold_y + 0.10}]
 
 # the wordline drivers lean on a nand's substrate tie; rows 1 and 2 have
@@ -741,6 +750,7 @@ set gate_top [expr {$gate_base + 9 * $pitch}]
 via1 $vss_left [expr {$gate_base + 0.15}] h v
 foreach k {2 4 6 8} { via1 $vss_left [expr {$gate_base + $k * $pitch}] h v }
 foreach k {1 3} { via1 $vss_right [expr {$gate_base + $k * $pitch}] v v }
+via1 $vss_right [gate_y 8 2.20] v v
 foreach k {0 4 5 6 7 8} {
     via1 $vddp_left [gate_y $k 1.45] v v
     via1 $vdd_rail [gate_y $k 1.70] v v

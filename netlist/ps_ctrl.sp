@@ -45,6 +45,10 @@ xarm_inv WLEN WLEN_N VDD VDD VSS ps_wldrv
 xarm_set WLEN_N ARMED_N ARMED VDD VDD VSS ps_nand2
 xarm_clear CLAMP_N ARMED ARMED_N VDD VDD VSS ps_nand2
 xhold_reset SAE CLAMP_N ARMED RESET_N VDD VDD VSS ps_nand3
-xhold_set CLAMP_N HOLD_N HOLD VDD VDD VSS ps_nand2
-xhold_clear RESET_N HOLD HOLD_N VDD VDD VSS ps_nand2
+xhold_set CLAMP_N HOLD_N HOLD_I VDD VDD VSS ps_nand2
+xhold_clear RESET_N HOLD_I HOLD_N VDD VDD VSS ps_nand2
+* HOLD has a driver of its own: with the latch's NAND2 driving the sixteen
+* hold latches and their line, the held word let go of Q 1.5 ns after SAE at
+* ss, past the wake-up read's window
+xhold_drv HOLD_N HOLD VDD VDD VSS ps_wldrv
 .ends
