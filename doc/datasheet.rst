@@ -22,7 +22,8 @@ macro, decode and sleep benches, ps_core with every block extracted, and
 in the offset, model and slice benches the extracted slice; "tile" means
 the extracted bit tile; "schematic" means a run with no drawn block in it;
 "model" means the real-number SystemVerilog model. "Whole run" is `make
-test` of this revision (the sign-off run of CI). Figures from an earlier
+test` (the sign-off run of CI) of revision 3c32d83, the first with every
+block drawn, unless a figure says otherwise. Figures from an earlier
 revision say so: "the previous revision" is the one with the array and
 slice drawn and the row decoder, control block, header and hold row still
 schematic.
@@ -186,11 +187,11 @@ Timing
      - corner
      - run and view
    * - read access, CLK rise to Q valid
-     - 7.12 at 0 C, 7.13 at 85 C ns (limit 8 ns)
+     - 7.33 at 0 C, 7.33 at 85 C ns (limit 8 ns)
      - ss 1.08 V, 0 C and 85 C
      - whole run, macro bench, extracted
    * - SAE to Q valid
-     - 0.883 ns (stretch limit 0.8 ns, not met)
+     - 0.876 ns (stretch limit 0.8 ns, not met)
      - tt
      - whole run, macro bench, extracted
    * - wordline 50 % to bitline at vdd/2 (t_half)
@@ -283,29 +284,34 @@ extracted):
      - BL0 at R' (mV)
      - amplifier inputs at R' (mV)
    * - tt
-     - 1199.0
-     - 1199.5
-     - 1202.4, 1199.4
+     - 1200.4
+     - 1200.6
+     - 1201.6, 1201.3
    * - ss
-     - 1070.5
-     - 1008.4
-     - 406.2, 377.6
+     - 1064.8
+     - 980.2
+     - 469.7, 447.3
    * - ff
-     - 1320.9
-     - 1320.9
-     - 1321.6, 1321.7
+     - 1320.8
+     - 1320.7
+     - 1321.1, 1321.1
    * - sf
-     - 1053.6
-     - 1042.1
-     - 1075.3, 1050.7
+     - 1078.5
+     - 1079.6
+     - 1083.2, 1079.4
    * - fs
-     - 1073.8
-     - 1069.4
-     - 244.9, 162.7
+     - 1039.1
+     - 931.7
+     - 639.0, 579.3
 
-The inputs finish charging from the bitlines through the open isolation in
-the high phase of the wake-up read, so the read at R' is right at every
-corner.
+The figures above are from the whole run of revision 3c32d83, the first
+with every block of ps_core drawn. The inputs finish charging from the
+bitlines through the open isolation in the high phase of the wake-up read,
+and the word read is right at every corner, but at ss it reached Q 7.51 ns
+after R', 10 ps after the sleep testbench looks for it, so wake_read missed
+there. The next revision gives HOLD a driver of its own (design-failure
+notes, "Wake-up read at ss with the drawn hold row"); its whole run had not
+been read when this was written.
 
 Power
 -----
@@ -318,8 +324,8 @@ Power
      - value
      - run and view
    * - active power, tt, 100 MHz, reads alternating a checkerboard word and its inverse
-     - 399.8 uW (limit 600 uW)
-     - whole run, macro bench, extracted array and slice
+     - 442.4 uW (limit 600 uW)
+     - whole run, macro bench, extracted
    * - the same, 100 / 50 / 25 / 10 MHz
      - 335.7 / 167.9 / 83.9 / 33.6 uW
      - model, `make model-records` on an earlier revision, before the
@@ -334,7 +340,7 @@ every supply pin of ps_core's blocks (tools/power.tcl, signoff sim of the
 power bench). The table is from the previous revision (extracted array and
 slice, every other block schematic, 399.8 uW in all) and was not rerun with
 the drawn control block and row decoder, which raised active power to
-ACTIVE_NOW uW in the whole run; the power script now groups the control
+442.4 uW in the whole run; the power script now groups the control
 block's extraction as one block. Each
 block's current is averaged over the read window of active_power (four
 reads, 30 to 70 ns), and its energy is taken over one read and over the
@@ -449,8 +455,9 @@ next, then the precharge (19 %), which the bitline capacitance sets.
 
 Power-down current, PD high and the sequencer asleep, averaged over twenty
 clock periods at 100 MHz after settling with the clock stopped, with the
-routed ps_pmseq in kit standard-cell transistors on VDD (whole run, sleep
-bench, extracted; the limit is 2 uA at ff 1.32 V 85 C):
+routed ps_pmseq in kit standard-cell transistors on VDD (whole run of
+revision 3c32d83, sleep bench, extracted; the limit is 2 uA at ff 1.32 V 85
+C):
 
 .. list-table::
    :header-rows: 1
@@ -461,27 +468,27 @@ bench, extracted; the limit is 2 uA at ff 1.32 V 85 C):
      - of which ps_pmseq
      - VDDP at R' after a release 3.0 ns before it
    * - tt 1.2 V 27 C
-     - 0.038 uA
-     - 5.1 nA
-     - 1199.0 mV
+     - 0.0356 uA
+     - 3.2 nA
+     - 1200.4 mV
    * - ss 1.08 V 0 C
-     - 0.0014 uA
-     - 0.3 nA
-     - 1070.5 mV
+     - 0.0037 uA
+     - under 1 nA
+     - 1064.8 mV
    * - ff 1.32 V 85 C
-     - 1.420 uA
-     - 150 nA
-     - 1320.9 mV
+     - 1.424 uA
+     - 151 nA
+     - 1320.8 mV
    * - sf 1.08 V 0 C
-     - 0.0119 uA
-     - 1.7 nA
-     - 1053.6 mV
+     - 0.0079 uA
+     - under 1 nA
+     - 1078.5 mV
    * - fs 1.08 V 85 C
-     - 0.235 uA
-     - 21 nA
-     - 1073.8 mV
+     - 0.237 uA
+     - 19 nA
+     - 1039.1 mV
 
-At ss the current is more than a thousand times below the limit and at sf
+At ss the current is more than five hundred times below the limit and at sf
 more than a hundred times; the sequencer's share there is a few nA or
 less. Every cell kept its word at every corner (powerdown_retention at ff
 and the sleep bench's retention check at all five).

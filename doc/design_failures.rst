@@ -512,3 +512,17 @@ first schematic's over the three corners). The block's row, ctrl_timing,
 now changes the inputs after each rise and fails on a hold failure or a
 pulse outside 1220 to 2970 ps; on the first extraction it failed at every
 corner.
+
+Wake-up read at ss with the drawn hold row
+------------------------------------------
+
+The first whole run with every block extracted missed wake_read at ss alone
+(4 wrong Q bits). The word read was right, but late: a rerun of that run's
+sleep deck at ss showed Q settling 7.51 ns after R', where the testbench
+looks for it from 7.5 ns. The held word is let go only when HOLD falls
+after the wake-up read's SAE, and HOLD, driven by the NAND2 of the hold
+latch through the sixteen hold latches and their extracted line, took
+1.5 ns to fall at ss. HOLD now has a ps_wldrv of its own (its 1.0 um
+pull-down) fed from the latch's other node, so the latch node carries one
+gate and the line is driven hard; the logic is unchanged, because set and
+reset of that latch are never low together.

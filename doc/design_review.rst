@@ -577,7 +577,10 @@ this revision with every block of ps_core extracted; "block run" is
        sim signoff/periphsense.toml model --corner tt`` on a patched copy,
        extracted slice, schematic row path), while model_t_half stays met
        (5.52 %).
-     - The fault check of the whole run: FAULT_FIGURES.
+     - The fault check of the whole run: wlen_clamp_polarity by
+       function_typical (72 wrong bits at tt), precharge_clk by bitline_fall
+       (1.070 ns at tt), wldrv_pullup_fingers by bitline_fall (0.347 ns at
+       tt).
    * - R3
      - Once the blocks are drawn, the typed loads inside them (LE and LE_N
        along 21 latches, 100 um; WLEN, CLAMP and the predecode lines along
@@ -590,7 +593,11 @@ this revision with every block of ps_core extracted; "block run" is
        bitlines to their tiers, the SAE, PRE_N and WEN spine (71.8 um),
        WLEN, CLAMP and HOLD from the control block (10 um each), the
        latched address to the predecoders (15 um), D to each tier and SA_Q
-       to the hold row. Macro at tt with the drawn blocks: R3_FIGURES.
+       to the hold row. Macro at tt with the drawn blocks (whole run): active
+       power 442.4 uW against 389.8 uW with the same typed loads and the
+       blocks' schematics (macro at tt before the swap), access 6.44 ns
+       against 6.32 ns, bitline_fall 0.289 ns in both, SAE to Q 0.876 ns
+       against 0.877 ns.
      - Every macro row.
    * - A3
      - The decap beside the header makes ps_vddp 20 by 191.4 um: 2025 um2
@@ -612,6 +619,43 @@ this revision with every block of ps_core extracted; "block run" is
      - The assembly jogs each of these nets in the channel between the two
        blocks; the typed loads of ps_core already count the runs.
      - Not covered yet: the assembled core's LVS.
+   * - P1
+     - Drawn, the control block's extraction loads LE and LE_N with 106
+       and 136 fF, 65 fF of it between them, and its delay chain with a
+       few femtofarads a node. The latches then close after the inputs
+       change at CLK rise + 0.3 ns (68 wrong bits in the macro at tt), and
+       the SAE pulse grows from 1.86 to 2.38 ns at tt. The block's first
+       row (WLEN fall to SAE rise) saw neither.
+     - serious
+     - LE and LE_N apart (6.3 fF between them), LE pull-down 2.0 um, LE_N
+       pull-up 4.0 um, last delay stage 0.6 um long; the block's row
+       ctrl_timing now fails a hold failure and an SAE pulse outside 1220
+       to 2970 ps (failed at every corner on the first extraction). Design
+       failures, "Latch enables and SAE pulse of the drawn control block".
+     - ctrl_timing; every macro row.
+   * - P2
+     - With the hold row extracted, HOLD took 1.5 ns to fall after the
+       wake-up read's SAE at ss, so Q showed the read word 7.51 ns after
+       R', past the testbench's 7.5 ns (wake_read missed at ss in the
+       first whole run with every block drawn).
+     - serious
+     - HOLD has a driver of its own. Design failures, "Wake-up read at ss
+       with the drawn hold row".
+     - wake_read at every corner.
+   * - C5
+     - The extracted row decoder and control block make every macro,
+       sleep and decode run slower: macro runs took 18 to 26 min in the
+       whole run against 7 to 8 min on the previous revision, sleep 9 to
+       12 min, decode 10 min, and the decode and sleep runs start only
+       after the macro runs. The whole run took 76 min (first whole run
+       with every block drawn).
+     - serious
+     - Not met. The macro, sleep and decode benches' time limits were
+       raised (45, 40 and 45 minutes) so that the runs finish; the run
+       time is recorded in doc/verification.rst. The plan's remedies
+       (faults on the blocks' own rows, the decode run split, the slow
+       runs explained) are not built yet.
+     - CI time in doc/verification.rst.
    * - K1
      - The rule script stopped with "LU.b has nothing to measure" on
        ps_vddp, whose only devices are the header's PMOS in their well, so

@@ -210,7 +210,10 @@ pulse lies outside 1220 to 2970 ps, or if an edge is missing.
 Each latch has one LE strap at its bottom and one LE_N strap at its top,
 2.7 um apart, and each signal has one Metal4 trunk, LE at the block's left
 edge and LE_N 12 um to its right. The first cut ran LE and LE_N side by side
-at 0.45 um pitch and failed the macro (see the design-failure notes).
+at 0.45 um pitch and failed the macro (see the design-failure notes). HOLD
+leaves from a ps_wldrv of its own in the top row of the gate column, beside
+the hold latch's NAND2, because the latch alone released the sixteen hold
+latches too slowly at ss.
 
 Header and decap
 ----------------

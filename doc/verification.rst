@@ -64,9 +64,12 @@ Benches for the datasheet, outside CI and used by no row: twake
 (``sweeps/twake.toml``), setup_hold, sa_noise, waveform, power and
 power_split.
 
-Run times from the same whole run, read from the creation of each run's deck
-and the last write of its log, with the configurations side by side on 8
-cores:
+Run times
+---------
+
+Run times of the first whole run with every block of ps_core drawn (revision 3c32d83, ``.ci/run`` on a clean clone, which ended SIGNOFF FAIL for periphsense on wake_read at ss and SIGNOFF PASS for the seven blocks),
+read from the creation of each run's deck and the last write of its log,
+with the configurations side by side on 8 cores:
 
 .. list-table::
    :header-rows: 1
@@ -76,64 +79,60 @@ cores:
      - time of one run
    * - macro
      - 8
-     - 7.2 to 8.0 min, and 14.8 min at ff 1.08 V
+     - 18 to 26 min
    * - sleep
      - 5
-     - 10.4 to 11.0 min
+     - 25 to 28 min
    * - decode
      - 1
-     - 12.8 min
-   * - model
-     - 1
-     - 2.2 min
-   * - seq_sim, seq_flow
-     - 1 each
-     - 66 s and under 1 s
+     - 28 min
    * - offset
      - 155
-     - 13 to 25 s, 15 s on average
+     - 22 to 50 s, 29 s on average
    * - ncurve, wmargin
      - 150 each
-     - under 1 s
+     - under 2 s
    * - array (ps_array)
      - 3
-     - 62 to 76 s
-   * - bittile (ps_bittile)
+     - 3.0 to 3.3 min
+   * - rowdec (ps_rowdec)
      - 3
-     - under 1 s
-   * - planted faults
-     - 6
-     - 7.2 min for the five of periphsense together, 4 s for the tile's
+     - 2.1 to 2.7 min
+   * - ctrl (ps_ctrl)
+     - 3
+     - 73 to 77 s
+   * - slice, qholdrow, vddp, bittile
+     - 3 each
+     - 19 s, 24 s, 7 s and under 2 s
+   * - planted faults on the macro at tt
+     - 3
+     - 12 to 15 min, after the spec rows
+   * - inp_stub (offset), bitcell_pulldown_width (ps_bittile)
+     - 5 and 3
+     - under 1 min, 1 s
 
-
-The whole of ``.ci/run`` took 35 min 34 s on a clean clone of this revision
-on 8 cores (205 CPU-minutes), with SIGNOFF PASS for all four
-configurations; ``make test`` took 35 min 33 s of it. This is over the 30
-minutes that CI aims at. A second whole run, on a clean clone of the last
-revision in a folder with no shared lock beside it (so the lock check was
-not applicable), took 36 min 15 s with the same figures and verdicts.
-Before the array was drawn the whole run took 25
-min 30 s (152 CPU-minutes). The extracted array made each macro, sleep and
-decode run slower (sleep 6.6 to 7.5 min became 10.4 to 11.0 min, decode 8.6
-min became 12.8 min), and the planted faults that run the macro at tt
-follow the spec rows. A macro run at tt with the extracted array, timed
-before the swap, took 8.2 min. The decode run is still on the critical
-path: it starts only after the macro and sleep runs, although its bench
-now stands first in the configuration. An earlier whole run of the same
-design took 38 min 2 s and failed, because the macro's operating point at
-ss took 13 minutes in gmin stepping and the run passed its 20 minutes; the
-bench now uses source stepping. The stock flow of ps_pmseq takes about 40
-s. Outside CI, the t_wake sweep (``make -j2 twake``, 14 runs) took about 25
-min, the setup and hold sweep (``make timing``) 10 min, ``make plots`` 12.5 min
-and ``make model-records`` 3 min, all before the array was drawn; ``make power``
-took about 10 minutes.
-
+That whole run took 76 min 23 s (``.ci/run`` on a clean clone, 8 cores) and
+about 480 CPU-minutes of ngspice runs, against 34 min 36 s and about 200
+CPU-minutes on the previous revision, with the array and slice drawn and
+the other blocks schematic. Each macro, sleep and decode run now simulates
+the extracted row decoder and control block and takes two to three times as
+long; the decode and sleep runs start only when the macro runs are done,
+and the three planted faults on the macro at tt follow the spec rows. The
+30 minutes that CI aims at are not met (see the design review, C5). The
+macro, sleep and decode benches' time limits are 45, 40 and 45 minutes. An
+earlier whole run of the drawn blocks was stopped after the array bench,
+with its old limit of 3 minutes, ran out of time beside the other runs
+(3.0 to 3.3 min above); its limit is now 10 minutes. The whole run of the next revision (1f1282f), which gives HOLD its own
+driver, was still going when this was written.
 
 Planted faults
 --------------
 
 Each fault is a patch in ``tests/faults/`` that the fault check of the whole
-run applies to a copy of the project. Figures from the same whole run:
+run applies to a copy of the project and builds with ``make netlists
+layout`` (``make layout`` for inp_stub, ``make flow cosim`` for
+pmseq_sync_reset), so a slip in a drawn block reaches its extraction and LVS
+still matches. Figures from the first whole run with every block drawn (revision 3c32d83):
 
 .. list-table::
    :header-rows: 1
@@ -142,17 +141,17 @@ run applies to a copy of the project. Figures from the same whole run:
      - slip
      - caught by
    * - wlen_clamp_polarity
-     - the wordline-enable gate of ps_phase takes CLAMP for CLAMP_N
+     - the gate jumper of M6 and M8 in ps_phase lands on the CLAMP track beside CLAMP_N, in the control block's layout script and in the schematic
      - function_typical: 72 wrong bits at tt
    * - inp_stub
      - the inp drop of the drawn slice runs 1 um past its via
      - offset_nominal: -9.6 to -13.4 mV over the five corners
-   * - wldrv_pullup_length
-     - the wordline driver's pull-up is drawn 1.3 um long, not 0.13 um; with the earlier 2.0 um pull-up it moved the model's t_half from 0.178 to 0.438 ns, and the model still agreed with the column
-     - bitline_fall: 0.510 ns at tt
+   * - wldrv_pullup_fingers
+     - the wordline driver's pull-up is drawn with one finger of 1.0 um where four are needed, in the gate cell's script and in the schematic; the model's t_half moves from 0.285 to 0.332 ns
+     - bitline_fall: 0.347 ns at tt
    * - precharge_clk
-     - the precharge gate of ps_phase takes CLK for CLK_N; every word still reads right
-     - bitline_fall: 0.731 ns at tt
+     - the gate jumpers of M37 and M39 in ps_phase land on the CLK track beside CLK_N, in the control block's layout script and in the schematic; every word still reads right
+     - bitline_fall: 1.070 ns at tt
    * - pmseq_sync_reset
      - the clamp flop of ps_pmseq takes RST_N as a synchronous reset
      - sequencer_reset: 3842 unknown output samples
