@@ -310,8 +310,8 @@ bitlines through the open isolation in the high phase of the wake-up read,
 and the word read is right at every corner, but at ss it reached Q 7.51 ns
 after R', 10 ps after the sleep testbench looks for it, so wake_read missed
 there. The next revision gives HOLD a driver of its own (design-failure
-notes, "Wake-up read at ss with the drawn hold row"); its whole run had not
-been read when this was written.
+notes, "Wake-up read at ss with the drawn hold row"), and in its whole
+run (1f1282f) the wake-up read is right at every corner.
 
 Power
 -----

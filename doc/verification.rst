@@ -123,7 +123,8 @@ macro, sleep and decode benches' time limits are 45, 40 and 45 minutes. An
 earlier whole run of the drawn blocks was stopped after the array bench,
 with its old limit of 3 minutes, ran out of time beside the other runs
 (3.0 to 3.3 min above); its limit is now 10 minutes. The whole run of the next revision (1f1282f), which gives HOLD its own
-driver, was still going when this was written.
+driver, took 87 min 31 s and ended SIGNOFF PASS for every configuration, with
+wake_read met at all five corners and every planted fault caught.
 
 Planted faults
 --------------

@@ -56,9 +56,8 @@ whole sign-off run (`make test` in `.ci/run` on a clean clone) of revision
 seven block configurations and SIGNOFF FAIL for periphsense, whose
 wake_read missed at ss (the word read was right but reached Q 7.51 ns after
 the clock rise, 10 ps after the testbench looks for it). The next revision
-(1f1282f) gives HOLD a driver of its own; its own whole run was still going when this
-page was written, and a sleep run at ss alone on it, made beside that whole
-run, ran out of its 40 minutes, so the fix has not yet been seen to work.
+(1f1282f) gives HOLD a driver of its own; its whole run (`.ci/run` on a clean clone, 87 min 31 s) ended SIGNOFF PASS for
+every configuration, with wake_read met at all five corners.
 `signoff` labels the rows of the periphsense configuration "met on the
 schematic", although the netlists of the drawn blocks that it simulates
 there are Magic extractions; the view column follows the netlists. A
@@ -81,7 +80,7 @@ mismatch row gives the statistic over 30 fixed-seed samples at each corner.
 | read_svnm | mean - 3 sigma at least 100 mV | 319.5 mV | fs | tile |
 | write_trip_current | mean + 3 sigma at most -5 uA | -12.3 uA | ss | tile |
 | write_margin (own row) | mean - 3 sigma at least 50 mV | 88.1 mV | sf | tile |
-| wake_read | 1 (right), PD released 3.0 ns before the rise | 0 at ss (missed, see above), 1 at the other four corners | ss | core, ps_pmseq co-simulated |
+| wake_read | 1 (right), PD released 3.0 ns before the rise | 1 at all five corners in the run of 1f1282f (0 at ss in that of 3c32d83) | ss | core, ps_pmseq co-simulated |
 | wake_q_held (own row) | 1 (kept) | 1 at all five corners | - | core, ps_pmseq co-simulated |
 | entry_blocks_access (own row) | 1 (right) | 1 at all five corners | - | core, ps_pmseq co-simulated |
 | powerdown_current | at most 2 uA | 1.424 uA | ff | core, routed ps_pmseq in transistors |
