@@ -41,11 +41,12 @@ rd14 word d14 1k
 rd15 word_n d15 1k
 rpd word_n pd 1k
 
-* awake: CLAMP low
+* awake: CLAMP and HDR_OFF low
 vlow low_source 0 0
 rclamp low_source clamp 1k
+rhdr low_source hdr_off 1k
 
-xctrl clk pd clamp a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
+xctrl clk pd clamp hdr_off a0 a1 a2 a3 we d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
 + a0_q a0_qb a1_q a1_qb a2_q a2_qb a3_q a3_qb wlen pre_n sae wen hold
 + d0_q d1_q d2_q d3_q d4_q d5_q d6_q d7_q d8_q d9_q d10_q d11_q d12_q d13_q d14_q d15_q vdd vdd 0 ps_ctrl
 

@@ -64,31 +64,32 @@ rawake awake_src awake 1k
 * leaves the other pins' cycles intact.
 
 * first copy, as in ps_core
-xclock_inv clk clk_n vddp vdd 0 ps_wldrv
-xlatch_pd awake clk_n clk pd_q access vddp vdd 0 ps_inlatch
-xphase clk clamp access wlen pre_n sae le le_n vddp vdd 0 ps_phase
+vhdr hdr_src 0 0
+rhdr hdr_src hdr_off 1k
+xlatch_pd awake le le_n pd_q access vdd vdd 0 ps_inlatch
+xphase clk clamp access hdr_off wlen pre_n sae le le_n vddp vdd 0 ps_phase
 
-xlatch_a0 a0 le le_n a0_q a0_qb vddp vdd 0 ps_inlatch
-xlatch_a1 a1 le le_n a1_q a1_qb vddp vdd 0 ps_inlatch
-xlatch_a2 a2 le le_n a2_q a2_qb vddp vdd 0 ps_inlatch
-xlatch_a3 a3 le le_n a3_q a3_qb vddp vdd 0 ps_inlatch
-xlatch_we we le le_n we_q we_qb vddp vdd 0 ps_inlatch
-xlatch_d0 d0 le le_n d0_q d0_qb vddp vdd 0 ps_inlatch
-xlatch_d1 d1 le le_n d1_q d1_qb vddp vdd 0 ps_inlatch
-xlatch_d2 d2 le le_n d2_q d2_qb vddp vdd 0 ps_inlatch
-xlatch_d3 d3 le le_n d3_q d3_qb vddp vdd 0 ps_inlatch
-xlatch_d4 d4 le le_n d4_q d4_qb vddp vdd 0 ps_inlatch
-xlatch_d5 d5 le le_n d5_q d5_qb vddp vdd 0 ps_inlatch
-xlatch_d6 d6 le le_n d6_q d6_qb vddp vdd 0 ps_inlatch
-xlatch_d7 d7 le le_n d7_q d7_qb vddp vdd 0 ps_inlatch
-xlatch_d8 d8 le le_n d8_q d8_qb vddp vdd 0 ps_inlatch
-xlatch_d9 d9 le le_n d9_q d9_qb vddp vdd 0 ps_inlatch
-xlatch_d10 d10 le le_n d10_q d10_qb vddp vdd 0 ps_inlatch
-xlatch_d11 d11 le le_n d11_q d11_qb vddp vdd 0 ps_inlatch
-xlatch_d12 d12 le le_n d12_q d12_qb vddp vdd 0 ps_inlatch
-xlatch_d13 d13 le le_n d13_q d13_qb vddp vdd 0 ps_inlatch
-xlatch_d14 d14 le le_n d14_q d14_qb vddp vdd 0 ps_inlatch
-xlatch_d15 d15 le le_n d15_q d15_qb vddp vdd 0 ps_inlatch
+xlatch_a0 a0 le le_n a0_q a0_qb vdd vdd 0 ps_inlatch
+xlatch_a1 a1 le le_n a1_q a1_qb vdd vdd 0 ps_inlatch
+xlatch_a2 a2 le le_n a2_q a2_qb vdd vdd 0 ps_inlatch
+xlatch_a3 a3 le le_n a3_q a3_qb vdd vdd 0 ps_inlatch
+xlatch_we we le le_n we_q we_qb vdd vdd 0 ps_inlatch
+xlatch_d0 d0 le le_n d0_q d0_qb vdd vdd 0 ps_inlatch
+xlatch_d1 d1 le le_n d1_q d1_qb vdd vdd 0 ps_inlatch
+xlatch_d2 d2 le le_n d2_q d2_qb vdd vdd 0 ps_inlatch
+xlatch_d3 d3 le le_n d3_q d3_qb vdd vdd 0 ps_inlatch
+xlatch_d4 d4 le le_n d4_q d4_qb vdd vdd 0 ps_inlatch
+xlatch_d5 d5 le le_n d5_q d5_qb vdd vdd 0 ps_inlatch
+xlatch_d6 d6 le le_n d6_q d6_qb vdd vdd 0 ps_inlatch
+xlatch_d7 d7 le le_n d7_q d7_qb vdd vdd 0 ps_inlatch
+xlatch_d8 d8 le le_n d8_q d8_qb vdd vdd 0 ps_inlatch
+xlatch_d9 d9 le le_n d9_q d9_qb vdd vdd 0 ps_inlatch
+xlatch_d10 d10 le le_n d10_q d10_qb vdd vdd 0 ps_inlatch
+xlatch_d11 d11 le le_n d11_q d11_qb vdd vdd 0 ps_inlatch
+xlatch_d12 d12 le le_n d12_q d12_qb vdd vdd 0 ps_inlatch
+xlatch_d13 d13 le le_n d13_q d13_qb vdd vdd 0 ps_inlatch
+xlatch_d14 d14 le le_n d14_q d14_qb vdd vdd 0 ps_inlatch
+xlatch_d15 d15 le le_n d15_q d15_qb vdd vdd 0 ps_inlatch
 
 xwen_nand we_q wlen wen_n vddp vdd 0 ps_nand2
 xwen_drv wen_n wen vddp vdd 0 ps_wldrv
@@ -175,9 +176,8 @@ xwrite15 bl15 blb15 d15_q wen vddp vdd 0 ps_wdrv
 
 * second copy: PD latch, phases and the decoder on word 0
 rclk_p clk_src p_clk 1k
-xp_clock_inv p_clk p_clk_n vddp vdd 0 ps_wldrv
-xp_latch_pd pd p_clk_n p_clk p_pd_q p_access vddp vdd 0 ps_inlatch
-xp_phase p_clk clamp p_access p_wlen p_pre_n p_sae p_le p_le_n vddp vdd 0 ps_phase
+xp_latch_pd pd p_le p_le_n p_pd_q p_access vdd vdd 0 ps_inlatch
+xp_phase p_clk clamp p_access hdr_off p_wlen p_pre_n p_sae p_le p_le_n vddp vdd 0 ps_phase
 xp_wen_nand 0 p_wlen p_wen_n vddp vdd 0 ps_nand2
 xp_arm_inv p_wlen p_wlen_n vdd vdd 0 ps_wldrv
 xp_rowdec 0 vddp 0 vddp 0 vddp 0 vddp p_wlen clamp

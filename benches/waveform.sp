@@ -25,11 +25,12 @@ vhold hold_src 0 0
 rhold hold_src hold 1k
 
 * phases and the write enable, as in ps_core
-xclock_inv clk clk_n vddp vdd 0 ps_wldrv
-xlatch_pd pd clk_n clk pd_q access vddp vdd 0 ps_inlatch
-xphase clk clamp access wlen pre_n sae le le_n vddp vdd 0 ps_phase
-xlatch_we we le le_n we_q we_qb vddp vdd 0 ps_inlatch
-xlatch_d d le le_n d_q d_qb vddp vdd 0 ps_inlatch
+vhdr hdr_src 0 0
+rhdr hdr_src hdr_off 1k
+xlatch_pd pd le le_n pd_q access vdd vdd 0 ps_inlatch
+xphase clk clamp access hdr_off wlen pre_n sae le le_n vddp vdd 0 ps_phase
+xlatch_we we le le_n we_q we_qb vdd vdd 0 ps_inlatch
+xlatch_d d le le_n d_q d_qb vdd vdd 0 ps_inlatch
 xwen_nand we_q wlen wen_n vddp vdd 0 ps_nand2
 xwen_drv wen_n wen vddp vdd 0 ps_wldrv
 

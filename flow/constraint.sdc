@@ -6,8 +6,8 @@ set_clock_transition 0.1 [get_clocks clk]
 set_clock_uncertainty 0.05 [get_clocks clk]
 
 # PD and RST_N change while CLK is low, from 0.5 ns after the fall to
-# t_wake (3 ns) before the next rise
-set_input_delay -clock clk -clock_fall -max 2.0 [get_ports {PD RST_N}]
+# t_wake (1.0 ns) before the next rise
+set_input_delay -clock clk -clock_fall -max 4.0 [get_ports {PD RST_N}]
 set_input_delay -clock clk -clock_fall -min 0.5 [get_ports {PD RST_N}]
 set_input_transition 0.1 [all_inputs]
 

@@ -74,9 +74,10 @@ proc railstrap {k y0 y1} {
 # Rails and well of one row; VDDP runs just above the pmos. The ties under
 # VSS and VDD are drawn by the block along whole rows, since flipped
 # neighbours share them.
-proc rails {width {height 3.85} {top 2.90} {well 1.99}} {
+proc rails {width {height 3.85} {top 2.90} {well 1.99} {vddp_end ""}} {
+    if {$vddp_end eq ""} { set vddp_end $width }
     rect metal1 0 -0.20 $width 0.20
-    rect metal1 0 [expr {$top + 0.20}] $width [expr {$top + 0.50}]
+    rect metal1 0 [expr {$top + 0.20}] $vddp_end [expr {$top + 0.50}]
     rect metal1 0 [expr {$height - 0.20}] $width [expr {$height + 0.20}]
     rect nwell -0.15 $well [expr {$width + 0.15}] [expr {$height + 0.45}]
 }
@@ -199,6 +200,10 @@ proc inlatch {} {
 # the delay row has the height of a latch.
 
 set phase_height 6.95
+set wake_top 21.60
+
+# the HDR_OFF trunk, track 7 over the right latch column
+set hdr_off_x 15.52
 set phase_pmos 6.00
 set phase_well 3.69
 
@@ -220,42 +225,49 @@ proc shared {args} {
     foreach k $args { vwire poly [column $k] $nmos_edge $top 0.13 }
 }
 
-# clock and clamp inverters, wordline enable, its inverter, latch enable
-# and its inverter
+# clock and clamp inverters, wordline enable and its inverter on VDDP; latch
+# enable and its inverter on VDD, right of a break in the VDDP rail
 proc phase_front {} {
     global phase_height phase_pmos phase_well nmos_edge clamp_track clamp_n_track
     load ps_phase_front
     snap internal
     set ::row_top $phase_pmos
-    rails 17.40 $phase_height $phase_pmos $phase_well
+    rails 17.40 $phase_height $phase_pmos $phase_well [expr {[column 16] + 0.30}]
 
     # Sizes of the ps_phase schematic. The WLEN pull-down (2.5) and pull-up
     # (2.0) are split into two fingers each to fit the row, and so is the
     # LE_N pull-up (4.0).
     strip n $nmos_edge {{c 0} {g 1 1.0 0.13} {c 2} {g 3 0.15 0.13} {c 4}}
     strip p $phase_pmos {{c 0} {g 1 2.0 0.13} {c 2} {g 3 0.3 0.13} {c 4}}
-    strip n $nmos_edge {{c 6} {g 7 2.0 0.13} {g 9 2.0 0.13} {g 11 2.0 0.13} {c 12} {g 13 1.25 0.13} {c 14} {g 15 1.25 0.13} {c 16} {g 17 1.5 0.13} {c 18} {g 19 2.0 0.13} {c 20}}
-    strip p $phase_pmos {{c 6} {g 7 1.5 0.13} {c 8} {g 9 1.5 0.13} {c 10} {g 11 1.5 0.13} {c 12} {g 13 1.0 0.13} {c 14} {g 15 1.0 0.13} {c 16} {g 17 1.5 0.13} {g 19 1.5 0.13} {c 20}}
-    strip n $nmos_edge {{c 22} {g 23 1.0 0.13} {c 24}}
-    strip p $phase_pmos {{c 22} {g 23 2.0 0.13} {c 24} {g 25 2.0 0.13} {c 26}}
+    strip n $nmos_edge {{c 6} {g 7 2.0 0.13} {g 9 2.0 0.13} {g 11 2.0 0.13} {c 12} {g 13 1.25 0.13} {c 14} {g 15 1.25 0.13} {c 16}}
+    strip p $phase_pmos {{c 6} {g 7 1.5 0.13} {c 8} {g 9 1.5 0.13} {c 10} {g 11 1.5 0.13} {c 12} {g 13 1.0 0.13} {c 14} {g 15 1.0 0.13} {c 16}}
+    strip n $nmos_edge {{c 18} {g 19 1.5 0.13} {c 20} {g 21 2.5 0.13} {g 23 2.5 0.13} {c 24}}
+    strip p $phase_pmos {{c 18} {g 19 1.5 0.13} {c 20} {g 21 0.3 0.13} {c 22} {g 23 1.5 0.13} {c 24}}
+    strip n $nmos_edge {{c 26} {g 27 1.0 0.13} {c 28}}
+    strip n $nmos_edge {{c 30} {g 31 0.15 0.13} {c 32}}
+    strip p $phase_pmos {{c 26} {g 27 2.0 0.13} {c 28} {g 29 2.0 0.13} {c 30} {g 31 0.3 0.13} {c 32}}
 
-    # rails
-    foreach k {2 12 16 20 22} { railstrap $k 0 1.00 }
-    foreach k {2 8 12 16 22 26} { railstrap $k 5.50 6.30 }
-    foreach k {0 4 6 14 24} { railstrap $k 0.55 5.95 }
+    # rails: VDDP up to column 16, VDD to its right
+    foreach k {2 12 16 18 24 28 30} { railstrap $k 0 1.00 }
+    foreach k {2 8 12 16} { railstrap $k 5.50 6.30 }
+    foreach k {18 26 30} { railstrap $k 5.50 [expr {$phase_height + 0.20}] }
+    foreach k {0 4 6 14 32} { railstrap $k 0.55 5.95 }
 
-    shared 1 3 7 9 11 13 15 17 19 23
-    pads 3.25 1 3 7 9 11 13 15 17 19 23
+    shared 1 3 7 9 11 13 15 19 21 23 27 31
+    pads 3.25 1 3 7 9 11 13 15 19 21 23 27 31
 
     # second finger of the LE_N pull-up
-    hwire poly 3.45 [column 23] [column 25] 0.13
-    vwire poly [column 25] 3.45 3.90 0.13
+    hwire poly 3.45 [column 27] [column 29] 0.13
+    vwire poly [column 29] 3.45 3.90 0.13
 
-    # clock and clamp in
-    jog 1 3.25 2.95
+    # CLK_N in, gated by RDY in the wake row; the wordline gate takes its
+    # inverse CLKP, and the latch enable takes CLK itself
+    jog 1 3.25 0.70
     jog 7 3.25 2.95
-    jog 19 3.25 2.95
-    bus 2.95 1 19
+    drop 0 2.95
+    bus 2.95 0 7
+    jog 23 3.25 2.95
+    bus 2.95 23 23
     jog 3 3.25 $clamp_track
     bus $clamp_track 3 9
 
@@ -266,28 +278,40 @@ proc phase_front {} {
     jog 11 3.25 3.85
     bus 3.85 11 11
 
-    # CLK_N, WLEN_N and WLEN
-    drop 0 0.70
+    # WLEN_N and WLEN
     drop 6 4.75
     drop 10 4.75
     jog 13 3.25 4.75
     jog 15 3.25 4.75
     bus 4.75 6 15
     drop 14 4.30
-    jog 17 3.25 4.30
-    bus 4.30 14 17
+    jog 19 3.25 4.30
+    bus 4.30 14 19
 
-    # LE and LE_N
-    drop 18 1.15
-    jog 20 5.00 1.15
-    jog 23 3.25 1.15
-    bus 1.15 18 23
-    drop 24 1.60
-    bus 1.60 24 24
+    # LE: the pull-downs meet at column 20, the pull-ups at column 22, and
+    # the two halves of l1 join on metal2
+    drop 20 1.15
+    jog 22 4.75 1.15
+    jog 27 3.25 1.15
+    bus 1.15 20 27
+    foreach k {20 24} { via1 [column $k] 5.50 h h }
+    hwire metal2 5.50 [column 20] [column 24]
+
+    # LE_N from the pull-down at column 26 and the pull-ups at column 28
+    drop 26 1.60
+    jog 28 5.00 1.60
+    bus 1.60 26 28
+
+    # HDR_ON for the latch-enable gate
+    jog 31 3.25 3.85
+    hwire metal3 3.85 $::hdr_off_x [column 31]
+    drop 32 2.05
+    jog 21 3.25 2.05
+    bus 2.05 21 32
     select clear
 }
 
-# delay chain from CLK_N: d1 to d7
+# delay chain from CLK_N: d1 to d7; RDY holds d4 high through the wake-up
 proc phase_delay {} {
     global nmos_edge
     load ps_phase_delay
@@ -298,40 +322,61 @@ proc phase_delay {} {
     # long gates take two columns on each side
     strip n $nmos_edge {{c 0} {g 2 0.15 0.6} {c 4} {g 5 0.3 0.13} {c 6}}
     strip p 2.90 {{c 0} {g 2 0.15 0.6} {c 4} {g 5 0.3 0.13} {c 6}}
-    strip n $nmos_edge {{c 8} {g 10 0.15 0.9} {c 12} {g 13 0.3 0.13} {c 14}}
-    strip p 2.90 {{c 8} {g 10 0.15 0.9} {c 12} {g 13 0.3 0.13} {c 14}}
-    strip n $nmos_edge {{c 16} {g 18 0.15 1.4} {c 20} {g 22 0.15 0.13} {c 24}}
-    strip p 2.90 {{c 16} {g 18 0.15 0.13} {c 20} {g 22 0.15 1.4} {c 24}}
-    strip n $nmos_edge {{c 26} {g 28 0.15 0.6} {c 30}}
-    strip p 2.90 {{c 26} {g 28 0.3 0.13} {c 30}}
+    strip n $nmos_edge {{c 8} {g 10 0.15 0.9} {c 12}}
+    strip p 2.90 {{c 8} {g 10 0.15 0.9} {c 12}}
+    strip n $nmos_edge {{c 13} {g 14 0.3 0.13} {g 16 0.3 0.13} {c 17}}
+    strip p 2.90 {{c 13} {g 14 0.3 0.13} {c 15} {g 16 0.3 0.13} {c 17}}
+    strip n $nmos_edge {{c 18} {g 20 0.15 1.4} {c 22} {g 23 0.15 0.13} {g 24 0.15 0.13} {c 26}}
+    strip p 2.90 {{c 18} {g 20 0.15 0.13} {c 22} {g 24 0.15 1.4} {c 26} {g 27 0.15 0.13} {c 28} {g 30 0.3 0.13} {c 32}}
+    strip n $nmos_edge {{c 28} {g 30 0.15 0.6} {c 32}}
 
-    foreach k {4 12 20 26} {
+    foreach k {4 8 22 28} {
         railstrap $k 0 0.60
         railstrap $k 2.50 3.20
     }
-    foreach k {0 6 8 14 16 24 30} { railstrap $k 0.55 2.85 }
-    shared 2 5 10 13 18 22 28
+    railstrap 17 0 0.60
+    railstrap 15 2.50 3.20
+    foreach k {0 6 12 13 18 26 32} { railstrap $k 0.55 2.85 }
+    shared 2 5 10 14 16 20 24 30
 
-    # d1, d3, d5 and d6 to the next gate
-    pads 1.05 5 13 22 28
-    rect poly [expr {[column 28] - 0.15}] 0.80 [expr {[column 28] + 0.15}] 1.05
+    # d4 from its second pull-up, over to the strap landing at column 13
+    rect metal1 [expr {[column 17] - 0.15}] 2.45 [expr {[column 17] + 0.15}] 2.88
+    via1 [column 17] 2.70 h h
+    hwire metal2 2.70 [column 13] [column 17]
+
+    # d1, d5 and d6 to the next gate, and d3 over d4 on metal2
+    pads 1.05 5 24 30
+    rect poly [expr {[column 30] - 0.15}] 0.80 [expr {[column 30] + 0.15}] 1.05
     hwire metal1 1.05 [column 0] [column 5] 0.16
-    hwire metal1 1.05 [column 8] [column 13] 0.16
-    hwire metal1 1.05 [column 16] [column 22] 0.16
-    hwire metal1 1.05 [column 24] [column 28] 0.16
+    pads 1.30 14
+    foreach k {12 14} { via1 [column $k] 1.30 h h }
+    pad metal1 [column 14] 1.30 h 0.20 0.12
+    hwire metal2 1.30 [column 12] [column 14]
+    hwire metal1 1.05 [column 18] [column 24] 0.16
+    hwire metal1 1.05 [column 26] [column 30] 0.16
 
-    # CLK_N, d2, d4 and d7 on straps
-    pads 1.55 2 10 18
+    # CLK_N, d2, d4, d7 and RDY on straps
+    pads 1.55 2 10 16 20
     jog 2 1.55 0.21
     bus 0.21 1 3
     drop 6 2.01
     jog 10 1.55 2.01
     bus 2.01 6 10
-    drop 14 2.46
-    jog 18 1.55 2.46
-    bus 2.46 14 18
-    drop 30 0.66
-    bus 0.66 30 30
+    drop 13 2.46
+    jog 20 1.55 2.46
+    bus 2.46 13 20
+    drop 32 0.66
+    bus 0.66 32 32
+    jog 16 1.55 0.21
+
+    # RDY into the d6 gate, which it holds high too, so that SAE stays low
+    # and the amplifier inputs precharge with the bitlines
+    gatecontact 23 [expr {$nmos_edge + 0.33}] 1.55
+    rect poly [expr {[column 27] - 0.065}] 1.55 [expr {[column 27] + 0.065}] 2.60
+    polycontact [column 27] 1.55
+    jog 23 1.55 0.21
+    jog 27 1.55 0.21
+    bus 0.21 16 28
     select clear
 }
 
@@ -393,12 +438,70 @@ proc phase_output {} {
     select clear
 }
 
+# Wake-up gating on VDD, in a row of latch height: WAIT stays high while
+# VDDP is below about half of VDD after the header closes, RDY follows it
+# down, and CLK_N, the clock of the phase generator, is held high until RDY
+# rises. VDDP reaches the row only as a gate, on a stub of its rail.
+proc phase_wake {} {
+    global nmos_edge
+    load ps_phase_wake
+    snap internal
+    set ::row_top 2.90
+    rails 17.40 3.85 2.90 1.79 [expr {[column 3] + 0.15}]
+
+    strip n $nmos_edge {{c 0} {g 2 0.15 1.4} {c 4} {g 5 0.15 0.13} {c 6}}
+    strip p 2.90 {{c 0} {g 2 0.6 0.13} {g 5 0.6 0.13} {c 6}}
+    strip n $nmos_edge {{c 8} {g 9 0.3 0.13} {c 10} {g 11 0.3 0.13} {c 12}}
+    strip p 2.90 {{c 8} {g 9 0.3 0.13} {g 11 0.3 0.13} {c 12}}
+    strip n $nmos_edge {{c 14} {g 15 0.8 0.13} {c 16} {g 17 0.8 0.13} {c 18} {g 19 0.8 0.13} {c 20} {g 21 0.8 0.13} {c 22}}
+    strip p 2.90 {{c 14} {g 15 0.3 0.13} {c 16} {g 17 0.8 0.13} {c 18} {g 19 0.8 0.13} {c 20} {g 21 0.3 0.13} {c 22}}
+
+    foreach k {4 10 18} { railstrap $k 0 0.60 }
+    foreach k {6 12 14 18 22} { railstrap $k 2.50 4.05 }
+    foreach k {0 8} { railstrap $k 0.55 2.85 }
+    foreach k {6 12} { railstrap $k 0.55 [expr {$k == 6 ? 1.11 : 1.56}] }
+    foreach k {14 22} { railstrap $k 0.55 2.01 }
+    foreach k {16 20} { railstrap $k 2.01 2.85 }
+    shared 2 5 9 11 15 17 19 21
+
+    # the middle node of the two nand fingers
+    foreach k {16 20} { via1 [column $k] 0.90 h h }
+    hwire metal2 0.90 [column 16] [column 20]
+
+    # VDDP into the trip gate from the stub of its rail
+    vwire poly [column 2] 2.90 3.25 0.13
+    polycontact [column 2] 3.25
+
+    # HDR_OFF, WAIT, RDY, CLK_N and CLK on straps
+    pads 1.60 5 9 11 15 17 19 21
+    jog 5 1.60 0.21
+    jog 11 1.60 0.21
+    hwire metal3 0.21 [expr {[column 5] - 0.05}] $::hdr_off_x
+    jog 17 1.60 2.46
+    jog 19 1.60 2.46
+    bus 2.46 17 33
+    drop 0 1.11
+    drop 6 1.11
+    jog 9 1.60 1.11
+    bus 1.11 0 9
+    drop 8 1.56
+    drop 12 1.56
+    jog 15 1.60 1.56
+    jog 21 1.60 1.56
+    bus 1.56 8 28
+    foreach k {14 16 20 22} { drop $k 2.01 }
+    bus 2.01 11 22
+    select clear
+}
+
 # The rows are stacked with the delay row turned over, so that it shares
-# VDD with the front row and VSS with the output row.
+# VDD with the front row and VSS with the output row, and the wake row
+# turned over on top, sharing VDD with the output row.
 proc phase {} {
     phase_front
     phase_delay
     phase_output
+    phase_wake
     load ps_phase
     snap internal
     box 0 0 0 0
@@ -407,11 +510,13 @@ proc phase {} {
     getcell ps_phase_delay v child 0 0 parent 0 [um 10.80]
     box 0 0 0 0
     getcell ps_phase_output child 0 0 parent 0 [um 10.80]
+    box 0 0 0 0
+    getcell ps_phase_wake v child 0 0 parent 0 [um $::wake_top]
 
-    # CLK_N, CLK and the delay taps between the rows
+    # CLK_N, CLKP and the delay taps between the rows
     set delay 10.80
     set output 10.80
-    bus 0.70 0 2
+    bus 0.70 1 11
     bus [expr {$output + $::clk_n_track}] 2 13
     trunk [column 2] 0.70 [expr {$output + $::clk_n_track}] [list 0.70 [expr {$delay - 0.21}] [expr {$output + $::clk_n_track}]]
     bus [expr {$output + $::clk_track}] 4 12
@@ -420,9 +525,14 @@ proc phase {} {
     trunk [column 6] [expr {$delay - 2.01}] [expr {$output + 1.15}] [list [expr {$delay - 2.01}] [expr {$output + 1.15}]]
     bus [expr {$output + 1.60}] 14 15
     trunk [column 14] [expr {$delay - 2.46}] [expr {$output + 1.60}] [list [expr {$delay - 2.46}] [expr {$output + 1.60}]]
-    bus [expr {$delay - 0.66}] 8 30
+    bus [expr {$delay - 0.66}] 8 32
     bus [expr {$output + 0.70}] 3 8
     trunk [column 8] [expr {$delay - 0.66}] [expr {$output + 0.70}] [list [expr {$delay - 0.66}] [expr {$output + 0.70}]]
+
+    # RDY down to the delay row, CLK_N down to the front row
+    bus [expr {$delay - 0.21}] 16 28
+    trunk [column 28] [expr {$delay - 0.21}] [expr {$::wake_top - 1.56}] [list [expr {$delay - 0.21}] [expr {$::wake_top - 1.56}]]
+    trunk [column 11] 0.70 [expr {$::wake_top - 2.01}] [list 0.70 [expr {$::wake_top - 2.01}]]
     select clear
 }
 
@@ -443,7 +553,7 @@ set right_edge 17.50
 set wire_end [expr {$right_edge - 0.10}]
 set latch_rows 8
 set phase_base [expr {$latch_rows * $row_height}]
-set gate_base 50.40
+set gate_base 55.40
 set vss_strap -0.30
 set vddp_strap -0.80
 set vdd_strap -1.30
@@ -496,13 +606,14 @@ place ps_phase 0 0 $phase_base 0
 set vss_rails {}
 set vddp_rails {}
 set vdd_rails {}
+set latch_rails {}
 for {set r 0} {$r < $latch_rows} {incr r} {
     lappend vss_rails [latch_y $r 0]
-    lappend vddp_rails [latch_y $r 3.25]
+    lappend latch_rails [latch_y $r 3.25]
     lappend vdd_rails [latch_y $r $row_height]
 }
-lappend vss_rails $phase_base [expr {$phase_base + 10.80}]
-lappend vddp_rails [expr {$phase_base + 6.35}] [expr {$phase_base + 7.55}] [expr {$phase_base + 17.15}]
+lappend vss_rails $phase_base [expr {$phase_base + 10.80}] [expr {$phase_base + $wake_top}]
+lappend vddp_rails [expr {$phase_base + 6.35}] [expr {$phase_base + 7.55}] [expr {$phase_base + 17.15}] [expr {$phase_base + $wake_top - 3.25}]
 lappend vdd_rails [expr {$phase_base + 6.95}] [expr {$phase_base + 17.75}]
 foreach y [lsort -unique -real $vss_rails] {
     ptap 0.20 [expr {$width - 0.20}] $y
@@ -513,6 +624,11 @@ foreach y $vddp_rails {
     rect metal1 [expr {$vddp_strap - 0.15}] [expr {$y - 0.15}] 0 [expr {$y + 0.15}]
     via1 $vddp_strap $y h v
 }
+# the latches keep their middle rail, now on VDD
+foreach y $latch_rails {
+    rect metal1 [expr {$vdd_strap - 0.15}] [expr {$y - 0.15}] 0 [expr {$y + 0.15}]
+    via1 $vdd_strap $y h v
+}
 foreach y [lsort -unique -real $vdd_rails] {
     ntap 0.30 [expr {$width - 0.30}] $y
     rect metal1 [expr {$vdd_strap - 0.15}] [expr {$y - 0.20}] 0 [expr {$y + 0.20}]
@@ -521,22 +637,19 @@ foreach y [lsort -unique -real $vdd_rails] {
 
 # LE and LE_N run along the rows on the latch straps, joined across the
 # cells. LE comes down from the phase generator at the left edge and LE_N
-# at the right latch column, so that the two trunks are far apart; the PD
-# latch takes CLK_N and CLK instead, so LE_N of the top row is taken from
-# the row below.
+# at the right latch column, so that the two trunks are far apart.
 set le_x [track 0 0]
 set le_n_x [track 2 1]
 set front_le [expr {$phase_base + 1.15}]
 set front_le_n [expr {$phase_base + 1.60}]
-hwire metal3 $front_le $le_x [column 23]
-hwire metal3 $front_le_n [expr {$le_n_x - 0.66}] [column 24]
+hwire metal3 $front_le $le_x [column 27]
+hwire metal3 $front_le_n [expr {$le_n_x - 0.66}] [column 26]
 set le_taps [list $front_le]
 set le_n_taps [list $front_le_n]
 foreach {r names} $latches {
     lappend le_taps {*}[strap_y LE $r]
-    if {$r < 7} { lappend le_n_taps {*}[strap_y LE_N $r] }
-    set joined [lsearch -all -inline -not -exact $names PD]
-    for {set c 1} {$c < [llength $joined]} {incr c} {
+    lappend le_n_taps {*}[strap_y LE_N $r]
+    for {set c 1} {$c < [llength $names]} {incr c} {
         set x [expr {5.80 * $c}]
         foreach y [concat [strap_y LE $r] [strap_y LE_N $r]] {
             rect metal3 [expr {$x - 0.20}] [expr {$y - 0.10}] [expr {$x + 0.20}] [expr {$y + 0.10}]
@@ -549,9 +662,6 @@ trunk $le_n_x [latch_y 0 2.91] $front_le_n $le_n_taps
 # row 5 holds one latch; its LE_N strap runs on to the trunk
 set row5_le_n [strap_y LE_N 5]
 hwire metal3 $row5_le_n 5.60 $le_n_x
-
-set jumper [track 0 10]
-trunk $jumper [strap_y LE_N 6] [strap_y LE_N 7] [concat [strap_y LE_N 6] [strap_y LE_N 7]]
 
 # inputs from the lower edge, each on the track of its row
 foreach {r names} $latches {
@@ -599,16 +709,15 @@ foreach {r names} $latches {
     }
 }
 
-# the PD latch: CLK on its LE_N, CLK_N from the gate column on its LE, and
-# its QB to the phase generator as ACCESS
+# the PD latch's QB to the phase generator as ACCESS, and CLK to the latch
+# enable and the wake row
 set clk_x [track 2 10]
-set clk_n_x [track 2 8]
 set access_x [track 2 4]
 set front_clk [expr {$phase_base + 2.95}]
 set front_clamp [expr {$phase_base + $clamp_track}]
 set front_access [expr {$phase_base + 3.85}]
 set front_wlen [expr {$phase_base + 4.30}]
-hwire metal3 $front_clk [column 19] $clk_x
+hwire metal3 $front_clk [column 23] $clk_x
 hwire metal3 $front_clamp [column 9] [track 1 10]
 hwire metal3 $front_access [column 11] $access_x
 hwire metal3 $front_wlen 6.66 [column 14]
@@ -637,7 +746,7 @@ proc gate {name k x} {
     place $name [expr {$k % 2}] $x [expr {$gate_base + $k * $pitch}] $pitch
 }
 proc bus_track {i} { expr {0.35 + 0.45 * $i} }
-set tracks {WLEN 0 WE_Q 1 CLK 2 CLK_N 3 CLAMP 4 CLAMP_N 5 WLEN_N 6 ARMED 7 ARMED_N 8
+set tracks {WLEN 0 WE_Q 1 CLAMP 4 CLAMP_N 5 WLEN_N 6 ARMED 7 ARMED_N 8
     SAE 9 RESET_N 10 HOLD_I 11 HOLD_N 12}
 
 # input from a bus track on metal1
@@ -676,14 +785,11 @@ proc drive_out {signal k} {
     hop $signal $k $hop_x 0.55
 }
 
-# write enable, clock inverter and the hold control on VDD
+# write enable and the hold control on VDD
 gate ps_nand2 0 $bus
 gate ps_wldrv 0 $drive
 feed WE_Q 0 1.465 [expr {$bus + 0.45}]
 feed WLEN 0 0.955 [expr {$bus + 0.45}]
-gate ps_wldrv 1 $drive
-feed CLK 1 0.70 [expr {$drive + 0.30}]
-drive_out CLK_N 1
 gate ps_wldrv 2 $drive
 feed WLEN 2 0.70 [expr {$drive + 0.30}]
 drive_out WLEN_N 2
@@ -740,7 +846,8 @@ rect psc [expr {$bus + 0.92}] [expr {$shared_edge - 0.23}] [expr {$bus + 1.68}] 
 rect metal1 [expr {$bus + 0.85}] [expr {$shared_edge - 0.30}] [expr {$bus + 1.75}] [expr {$shared_edge + 0.30}]
 
 # gate column supplies: VSS on the nand ties of the lower edges and the
-# driver columns of the upper ones; VDDP of rows 0 and 1, VDD elsewhere
+# driver columns of the upper ones; VDDP of row 0, VDD elsewhere; row 1
+# is empty
 set vss_left [expr {$bus + 1.30}]
 set vddp_left [expr {$bus + 3.20}]
 set vdd_rail [expr {$bus + 3.65}]
@@ -755,27 +862,26 @@ foreach k {0 4 5 6 7 8} {
     via1 $vddp_left [gate_y $k 1.45] v v
     via1 $vdd_rail [gate_y $k 1.70] v v
 }
-foreach k {0 1 2 3} {
+foreach k {0 2 3} {
     via1 $vddp_right [gate_y $k 2.00] h v
     rect metal1 [expr {$bus + 3.50}] [gate_y $k 2.30] [expr {$drive + 0.30}] [gate_y $k $pitch]
 }
-via1 $vdd_rail [gate_y 1 2.43] v v
 via1 $vdd_rail [gate_y 2 $pitch] v v
 # one well under the nand pull-ups and the drivers, from the lowest row to
 # past the top one
 rect nwell [expr {$bus + 2.11}] $gate_base [expr {$drive + 3.17}] [expr {$gate_top + 0.45}]
 
-set vddp_low 50.00
+set vddp_low [expr {$gate_base - 0.40}]
 set vss_line [expr {$gate_top + 0.47}]
 set vdd_line [expr {$gate_top + 0.92}]
 vwire metal2 $vss_left [expr {$gate_base + 0.15}] $vss_line
 vwire metal2 $vss_right [gate_y 0 $pitch] $vss_line
 vwire metal2 $vdd_rail [gate_y 0 1.70] $vdd_line
 vwire metal2 $vddp_left $vddp_low [gate_y 0 1.45]
-vwire metal2 $vddp_right $vddp_low [gate_y 1 2.00]
+vwire metal2 $vddp_right $vddp_low [gate_y 0 2.00]
 vwire metal2 $vddp_left [gate_y 4 1.45] $vdd_line
 vwire metal2 $vddp_right [gate_y 2 2.00] [gate_y 3 2.00]
-set join 58.00
+set join [expr {$gate_base + 7.60}]
 via2 $vddp_right $join v h
 via2 $vdd_rail $join v h
 hwire metal3 $join $vdd_rail $vddp_right
@@ -794,8 +900,9 @@ set clamp_x [track 1 10]
 set sae_x [track 2 9]
 set we_q_x [track 0 3]
 set we_q [strap_y Q 6]
-set hops [list WLEN $wlen_x 47.30 WE_Q $we_q_x 47.75 CLK $clk_x 48.20 CLK_N $clk_n_x 48.65 \
-    CLAMP $clamp_x 49.10 SAE $sae_x 49.55]
+set hop_base [expr {$phase_base + $wake_top + 0.35}]
+set hops [list WLEN $wlen_x $hop_base WE_Q $we_q_x [expr {$hop_base + 0.45}] \
+    CLAMP $clamp_x [expr {$hop_base + 0.90}] SAE $sae_x [expr {$hop_base + 1.35}]]
 foreach {signal x y} $hops {
     set track [bus_track [dict get $tracks $signal]]
     via3 $x $y
@@ -807,12 +914,19 @@ foreach {signal i} $tracks {
     set ends $track_ends($signal)
     vwire metal2 [bus_track $i] [tcl::mathfunc::min {*}$ends] [tcl::mathfunc::max {*}$ends]
 }
-trunk $we_q_x [lindex $we_q 0] 47.75 [list [lindex $we_q 0]]
-trunk $clk_x $pin_end 48.20 [concat [strap_y LE_N 7] [list $front_clk]]
+trunk $we_q_x [lindex $we_q 0] [expr {$hop_base + 0.45}] [list [lindex $we_q 0]]
+set wake_clk [expr {$phase_base + $wake_top - 2.46}]
+trunk $clk_x $pin_end $wake_clk [list $front_clk $wake_clk]
 via3 $clk_x [expr {($pin_low + $pin_high) / 2.0}]
 pin CLK metal3 [expr {$clk_x - 0.15}] $pin_low [expr {$clk_x + 0.15}] $pin_high
-trunk $clk_n_x [lindex [lsort -real [strap_y LE 7]] 0] 48.65 [strap_y LE 7]
-trunk $sae_x $sae_y 49.55 [list $sae_y]
+trunk $sae_x $sae_y [expr {$hop_base + 1.35}] [list $sae_y]
+
+# HDR_OFF up to the latch-enable and wake gates
+set front_hdr_off [expr {$phase_base + 3.85}]
+set wake_hdr_off [expr {$phase_base + $wake_top - 0.21}]
+trunk $hdr_off_x $pin_end $wake_hdr_off [list $front_hdr_off $wake_hdr_off]
+via3 $hdr_off_x [expr {($pin_low + $pin_high) / 2.0}]
+pin HDR_OFF metal3 [expr {$hdr_off_x - 0.15}] $pin_low [expr {$hdr_off_x + 0.15}] $pin_high
 
 # pins on the upper edge
 set top_low [expr {$gate_top + 1.32}]

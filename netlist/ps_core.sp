@@ -4,7 +4,7 @@
 xvddp HDR_OFF VDDP VDD VSS ps_vddp
 
 * input latches, phases, write enable and the always-on output hold control
-xctrl CLK PD CLAMP A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
+xctrl CLK PD CLAMP HDR_OFF A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + A0_Q A0_QB A1_Q A1_QB A2_Q A2_QB A3_Q A3_QB WLEN PRE_N SAE WEN HOLD
 + D0_Q D1_Q D2_Q D3_Q D4_Q D5_Q D6_Q D7_Q D8_Q D9_Q D10_Q D11_Q D12_Q D13_Q D14_Q D15_Q VDDP VDD VSS ps_ctrl
 

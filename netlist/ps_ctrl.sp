@@ -1,37 +1,39 @@
-.subckt ps_ctrl CLK PD CLAMP A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
+.subckt ps_ctrl CLK PD CLAMP HDR_OFF A0 A1 A2 A3 WE D0 D1 D2 D3 D4 D5 D6 D7 D8 D9 D10 D11 D12 D13 D14 D15
 + A0_Q A0_QB A1_Q A1_QB A2_Q A2_QB A3_Q A3_QB WLEN PRE_N SAE WEN HOLD
 + D0_Q D1_Q D2_Q D3_Q D4_Q D5_Q D6_Q D7_Q D8_Q D9_Q D10_Q D11_Q D12_Q D13_Q D14_Q D15_Q VDDP VDD VSS
 
-* access block: PD, taken while CLK is low, stops the next access but lets
-* SAE finish the one before, so CLAMP can follow the next rising edge
-xclock_inv CLK CLK_N VDDP VDD VSS ps_wldrv
-xlatch_pd PD CLK_N CLK PD_Q ACCESS VDDP VDD VSS ps_inlatch
+* The latches sit on VDD and are open while CLK and WLEN are low, and all
+* through power-down, so that the read at the first rise after a release
+* takes its address and data however late VDDP comes back. PD taken while
+* CLK is low stops the next access but lets SAE finish the one before, so
+* CLAMP can follow the next rising edge.
+xlatch_pd PD LE LE_N PD_Q ACCESS VDD VDD VSS ps_inlatch
 
-* phases
-xphase CLK CLAMP ACCESS WLEN PRE_N SAE LE LE_N VDDP VDD VSS ps_phase
+* phases; the access waits in precharge until VDDP is up
+xphase CLK CLAMP ACCESS HDR_OFF WLEN PRE_N SAE LE LE_N VDDP VDD VSS ps_phase
 
 * input latches
-xlatch_a0 A0 LE LE_N A0_Q A0_QB VDDP VDD VSS ps_inlatch
-xlatch_a1 A1 LE LE_N A1_Q A1_QB VDDP VDD VSS ps_inlatch
-xlatch_a2 A2 LE LE_N A2_Q A2_QB VDDP VDD VSS ps_inlatch
-xlatch_a3 A3 LE LE_N A3_Q A3_QB VDDP VDD VSS ps_inlatch
-xlatch_we WE LE LE_N WE_Q WE_QB VDDP VDD VSS ps_inlatch
-xlatch_d0 D0 LE LE_N D0_Q D0_QB VDDP VDD VSS ps_inlatch
-xlatch_d1 D1 LE LE_N D1_Q D1_QB VDDP VDD VSS ps_inlatch
-xlatch_d2 D2 LE LE_N D2_Q D2_QB VDDP VDD VSS ps_inlatch
-xlatch_d3 D3 LE LE_N D3_Q D3_QB VDDP VDD VSS ps_inlatch
-xlatch_d4 D4 LE LE_N D4_Q D4_QB VDDP VDD VSS ps_inlatch
-xlatch_d5 D5 LE LE_N D5_Q D5_QB VDDP VDD VSS ps_inlatch
-xlatch_d6 D6 LE LE_N D6_Q D6_QB VDDP VDD VSS ps_inlatch
-xlatch_d7 D7 LE LE_N D7_Q D7_QB VDDP VDD VSS ps_inlatch
-xlatch_d8 D8 LE LE_N D8_Q D8_QB VDDP VDD VSS ps_inlatch
-xlatch_d9 D9 LE LE_N D9_Q D9_QB VDDP VDD VSS ps_inlatch
-xlatch_d10 D10 LE LE_N D10_Q D10_QB VDDP VDD VSS ps_inlatch
-xlatch_d11 D11 LE LE_N D11_Q D11_QB VDDP VDD VSS ps_inlatch
-xlatch_d12 D12 LE LE_N D12_Q D12_QB VDDP VDD VSS ps_inlatch
-xlatch_d13 D13 LE LE_N D13_Q D13_QB VDDP VDD VSS ps_inlatch
-xlatch_d14 D14 LE LE_N D14_Q D14_QB VDDP VDD VSS ps_inlatch
-xlatch_d15 D15 LE LE_N D15_Q D15_QB VDDP VDD VSS ps_inlatch
+xlatch_a0 A0 LE LE_N A0_Q A0_QB VDD VDD VSS ps_inlatch
+xlatch_a1 A1 LE LE_N A1_Q A1_QB VDD VDD VSS ps_inlatch
+xlatch_a2 A2 LE LE_N A2_Q A2_QB VDD VDD VSS ps_inlatch
+xlatch_a3 A3 LE LE_N A3_Q A3_QB VDD VDD VSS ps_inlatch
+xlatch_we WE LE LE_N WE_Q WE_QB VDD VDD VSS ps_inlatch
+xlatch_d0 D0 LE LE_N D0_Q D0_QB VDD VDD VSS ps_inlatch
+xlatch_d1 D1 LE LE_N D1_Q D1_QB VDD VDD VSS ps_inlatch
+xlatch_d2 D2 LE LE_N D2_Q D2_QB VDD VDD VSS ps_inlatch
+xlatch_d3 D3 LE LE_N D3_Q D3_QB VDD VDD VSS ps_inlatch
+xlatch_d4 D4 LE LE_N D4_Q D4_QB VDD VDD VSS ps_inlatch
+xlatch_d5 D5 LE LE_N D5_Q D5_QB VDD VDD VSS ps_inlatch
+xlatch_d6 D6 LE LE_N D6_Q D6_QB VDD VDD VSS ps_inlatch
+xlatch_d7 D7 LE LE_N D7_Q D7_QB VDD VDD VSS ps_inlatch
+xlatch_d8 D8 LE LE_N D8_Q D8_QB VDD VDD VSS ps_inlatch
+xlatch_d9 D9 LE LE_N D9_Q D9_QB VDD VDD VSS ps_inlatch
+xlatch_d10 D10 LE LE_N D10_Q D10_QB VDD VDD VSS ps_inlatch
+xlatch_d11 D11 LE LE_N D11_Q D11_QB VDD VDD VSS ps_inlatch
+xlatch_d12 D12 LE LE_N D12_Q D12_QB VDD VDD VSS ps_inlatch
+xlatch_d13 D13 LE LE_N D13_Q D13_QB VDD VDD VSS ps_inlatch
+xlatch_d14 D14 LE LE_N D14_Q D14_QB VDD VDD VSS ps_inlatch
+xlatch_d15 D15 LE LE_N D15_Q D15_QB VDD VDD VSS ps_inlatch
 
 * write enable, from WLEN so that it drops with the wordline
 xwen_nand WE_Q WLEN WEN_N VDDP VDD VSS ps_nand2
