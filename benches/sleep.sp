@@ -4,9 +4,10 @@ periphsense sleep bench: power-down current, wake-up read and power-down entry w
 .param t_train=1u t_wake_rise=1210n
 
 * setup of the power-down release to the clock rise, as the datasheet gives it
-.param t_wake=3n
+.param t_wake=1n
 
 .include sleep_circuit.inc
+.include sleep_stimuli.inc
 .include sleep_measure.inc
 
 .end

@@ -1,5 +1,5 @@
 .control
-save v(vref) i(vvdd) i(vvdd_seq) v(clamp) v(hdr_off) v(clamp_routed) v(hdr_off_routed) v(xcore.vddp) v(xcore.xcol0.xsense_inp) v(xcore.xcol0.xsense_inn) v(xcore.sae) v(xcore.wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
+save v(vref) v(pd) i(vvdd) i(vvdd_seq) v(clamp) v(hdr_off) v(clamp_routed) v(hdr_off_routed) v(xcore.vddp) v(xcore.xcol0.xsense_inp) v(xcore.xcol0.xsense_inn) v(xcore.sae) v(xcore.wl10) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
 + v(xcore.bl0) v(xcore.blb0)
 + v(xcore.xarray.xc0_0_q) v(xcore.xarray.xc0_1_q) v(xcore.xarray.xc0_2_q) v(xcore.xarray.xc0_3_q) v(xcore.xarray.xc0_4_q) v(xcore.xarray.xc0_5_q) v(xcore.xarray.xc0_6_q) v(xcore.xarray.xc0_7_q) v(xcore.xarray.xc0_8_q) v(xcore.xarray.xc0_9_q) v(xcore.xarray.xc0_10_q) v(xcore.xarray.xc0_11_q) v(xcore.xarray.xc0_12_q) v(xcore.xarray.xc0_13_q) v(xcore.xarray.xc0_14_q) v(xcore.xarray.xc0_15_q)
 + v(xcore.xarray.xc1_0_q) v(xcore.xarray.xc1_1_q) v(xcore.xarray.xc1_2_q) v(xcore.xarray.xc1_3_q) v(xcore.xarray.xc1_4_q) v(xcore.xarray.xc1_5_q) v(xcore.xarray.xc1_6_q) v(xcore.xarray.xc1_7_q) v(xcore.xarray.xc1_8_q) v(xcore.xarray.xc1_9_q) v(xcore.xarray.xc1_10_q) v(xcore.xarray.xc1_11_q) v(xcore.xarray.xc1_12_q) v(xcore.xarray.xc1_13_q) v(xcore.xarray.xc1_14_q) v(xcore.xarray.xc1_15_q)
@@ -99,7 +99,7 @@ print entry_ok entry_flips entry_q_wrong entry_wl_peak_mv
 * the routed sequencer in transistors against its logic in Icarus: asleep
 * at the end of power-down, header closed after the release, both released
 * after R', both asleep again at the end
-compose checks values 1200n 1209.5n 1211n 1251n
+compose checks values 1200n 1209.9n 1211n 1251n
 let routed_wrong = 0
 foreach k 0 1 2 3
   let after_check = time ge checks[$k]
@@ -114,4 +114,11 @@ foreach k 0 1 2 3
   let routed_wrong = routed_wrong + abs((at_hdr gt vth) - (at_hdr_copy gt vth))
 end
 print routed_wrong
+
+* the routed sequencer's release delay, PD falling to HDR_OFF falling, which
+* t_wake must cover so that the header is closed at R'
+meas tran t_pd_release when v(pd)=vth fall=1 td=1000n
+meas tran t_hdr_release when v(hdr_off_routed)=vth fall=1 td=1000n
+let hdr_release_ps = (t_hdr_release - t_pd_release) * 1e12
+print hdr_release_ps
 .endc

@@ -5,6 +5,7 @@ periphsense wake-up sweep bench: read at the first rise after a power-down relea
 .param t_train=20n t_wake_rise=30n
 
 .include sleep_circuit.inc
+.include sleep_stimuli.inc
 
 .control
 save v(vref) v(clamp) v(hdr_off) v(xcore.vddp) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)

@@ -21,7 +21,7 @@ set later 0x0f0f
 proc deck {path args} {
     global vdd held woken later measure
     set options [dict merge [list flip {} lost 1216 woken $woken glitch 0 load 1.2meg \
-        sequencer_load 12meg early_load 0 routed {} omit {}] $args]
+        sequencer_load 12meg early_load 0 routed {} omit {} release 1206.6] $args]
     set lines [list "known-answer deck of the sleep checks"]
     lappend lines "vvdd vdd 0 $vdd" "rload vdd 0 [dict get $options load]"
     if {[dict get $options early_load] ne 0} {
@@ -74,6 +74,12 @@ proc deck {path args} {
     }
     foreach {name points} [list clamp $clamp hdr_off $header clamp_routed $routed_clamp hdr_off_routed $routed_header] {
         lappend lines "v$name $name 0 [pwl $points]"
+    }
+
+    # PD released at the given time, 100 ps edge
+    set release [dict get $options release]
+    if {"pd" ne [dict get $options omit]} {
+        lappend lines "vpd pd 0 [pwl [list 0 $vdd $release $vdd [expr {$release + 0.1}] 0]]"
     }
 
     # wordline 10, the periphery rail, bitlines and amplifier inputs
@@ -170,12 +176,24 @@ test sleep-3.4 {wake-edge voltages in mV} -body {
 } -result {1150 1140 1130 1120 4}
 
 test sleep-3.5 {the routed copy differs from the logic at one check each} -body {
-    list [pick [measure routed {1209 clamp}] routed_wrong] [pick [measure routed {1250.5 hdr}] routed_wrong]
+    list [pick [measure routed {1209.5 clamp}] routed_wrong] [pick [measure routed {1250.5 hdr}] routed_wrong]
 } -result {1 1}
+
+test sleep-3.6 {release delay of the routed header: PD at 1206.65 ns, header at 1207.05 ns} -body {
+    near [dict get [measure] hdr_release_ps] 400 5
+} -result 1
+
+test sleep-3.7 {an earlier release gives a longer delay, not a shorter one} -body {
+    near [dict get [measure release 1206.0] hdr_release_ps] 1000 5
+} -result 1
 
 # signoff voids a run whose log has an error line
 test sleep-4.1 {a missing amplifier input gives an error line} -body {
     regexp -line {^Error|failed!} [dict get [measure omit xcore.xcol0.xsense_inp] log]
+} -result 1
+
+test sleep-4.3 {a missing PD node gives an error line} -body {
+    regexp -line {^Error|failed!} [dict get [measure omit pd] log]
 } -result 1
 
 test sleep-4.2 {a missing output node gives an error line} -body {

@@ -62,7 +62,7 @@ if {[info exists argv0] && [file tail $argv0] eq "twake.tcl"} {
     file mkdir $outdir
     set results [file join $outdir $corner.txt]
     close [open $results w]
-    lassign [search [list run_signoff $corner $outdir $results] 0.2 4.6 5] fails passes
+    lassign [search [list run_signoff $corner $outdir $results] -0.5 1.1 4] fails passes
     set channel [open $results a]
     puts $channel [format {%s t_wake_min_ns=%.4f fails_at_ns=%.4f} $corner $passes $fails]
     close $channel
