@@ -46,8 +46,9 @@ Block diagram
                     |  isolation + StrongARM + SR latch                  |
                     +----------------------------------------------------+
 
-The periphery (latches, phases, decoders, column slices) is on VDDP. The
-array, the wordline clamps, the Q hold latches and ps_pmseq are on VDD.
+The phases, decoders and column slices are on VDDP. The array, the input
+latches with their enable, the wake-up gating, the wordline clamps, the Q
+hold latches and ps_pmseq are on VDD.
 
 Pins
 ----
@@ -145,11 +146,12 @@ Power modes
      - VDDP collapses; ps_pmseq stops its own clock
    * - PD falls
      - while CLK is low, at least t_wake before the rise R'
-     - HDR_OFF falls at once, VDDP and the bitlines recover
+     - HDR_OFF falls at once; VDDP, the bitlines and the amplifier inputs
+       recover; the input latches, open through power-down, close at R'
    * - CLAMP falls
      - at R' (clock to output of ps_pmseq)
-     - the access at R' is the wake-up read; Q keeps the held word until
-       its CLK fall
+     - the access at R' is the wake-up read; it waits in precharge until
+       VDDP is back; Q keeps the held word until its CLK fall
    * - RST_N low
      - at any time
      - CLAMP and HDR_OFF rise at once (asleep); RST_N is released while CLK
@@ -164,6 +166,17 @@ Power modes
    HDR_OFF ___________/'''''''''''''''''''''''''''\____________
    VDDP    '''''''''''''\____ collapsed ________/''''''''''''''
                    R                             |<t_wake>| R'
+
+The input latches, the PD latch and their enable LE are on VDD. LE is held
+high while HDR_OFF is high, so the latches are open through power-down, a
+running clock moves no charge from VDD, and they close at R' however far
+VDDP has come back. A detector on VDD in ps_phase (WAIT) watches VDDP once
+the header has closed. Until VDDP passes about half of VDD, RDY holds the
+phase generator's clock in the low phase and its delay chain in the state of
+the low phase, so precharge runs, SAE stays low and no wordline rises while
+the bitlines and the amplifier inputs come up with VDDP. When RDY rises, in the
+low phase or in the high phase of R', the access at R' starts as after a
+normal rising edge.
 
 ps_pmseq drives CLAMP and HDR_OFF each from one flop. CLK reaches one plain
 AND gate of the kit and nothing else, and that gate's enable changes only
@@ -207,16 +220,17 @@ Timing
      - ff (worst)
      - `make timing`, earlier revision, schematic
    * - PD window
-     - from 0.5 ns after the CLK fall to 3.0 ns before the rise
+     - from 0.5 ns after the CLK fall to t_wake before the rise
      - all
      - the sequencer's constraints, met in the flow (setup slack
        0.473 ns, hold slack 0.160 ns at the slow and fast
        corners with 5 % derate)
-   * - t_wake, PD release to the CLK rise R'
-     - 3.0 ns
+   * - t_wake, PD (or RST_N) release to the CLK rise R'
+     - 1.0 ns
      - all
-     - wake_read at every corner, whole run, extracted, with ps_pmseq
-       co-simulated
+     - wake_read, wake_late_reset and wake_late_sleep at every corner
+       with the release at t_wake, whole run, extracted, with ps_pmseq
+       co-simulated; the routed ps_pmseq's release delay; `make twake`
 
 The setup and hold sweeps (`make timing`, run at ss and ff on an earlier
 revision, before the array was drawn, and not rerun since) search each pin

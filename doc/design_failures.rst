@@ -526,3 +526,40 @@ latch through the sixteen hold latches and their extracted line, took
 pull-down) fed from the latch's other node, so the latch node carries one
 gate and the line is driven hard; the logic is unchanged, because set and
 reset of that latch are never low together.
+
+Wake-up read after a late power-down release
+--------------------------------------------
+
+With PD released 1.0 ns before the rise R' at ss 1.08 V 0 C, the read at R'
+returned a wrong word (9 wrong bits in a run of the t_wake testbench on
+revision 7ce850c, from the collapsed state, with every block extracted).
+VDDP was back at 1043 mV at R', but the bitlines had reached only 164 mV,
+because the precharge gate waits on the delay chain, which had not settled
+after the ramp, and LE was at 0.6 V, because it came from VDDP. The input
+latches and the PD latch sit on VDDP, so they closed at R' before they had
+resolved, and the wordline then rose late onto bitlines that had never been
+precharged. The access at R' depended on VDDP and the periphery recovering
+within the low phase, and the datasheet's t_wake of 3.0 ns only hid it.
+
+The latches and their enable now sit on VDD. LE is held high while HDR_OFF
+is high, so the latches stay open through power-down and a running clock
+moves no charge, and they close at R' however far VDDP has come back. In
+ps_phase a detector on VDD (WAIT, then RDY) holds the clock of the phase
+generator in the low phase and d4 and d6 high until VDDP passes about half
+of VDD, so precharge runs, SAE stays low and the amplifier inputs follow the
+bitlines; the wordline then rises late in the high phase of R' and the read
+is right. On the extraction at ss the read at R' is right with the release
+0.3 ns before R', when VDDP is at 87 mV at R'. A first cut without the d6
+hold also read right, but the SAE that the ramp made closed the isolation,
+and the amplifier inputs started the read from 0.4 V, 0.2 V apart
+(schematic ps_ctrl, ss).
+
+The first cut gated CLK with RDY in an AND gate ahead of the old clock
+inverter, which put two more stages before SAE. The read access at ss
+rose from 7.33 to 7.54 ns (macro at ss, extracted), past the 7.5 ns at which
+the sleep and wake testbenches look for the word, and the wake testbench
+read 2 and 4 wrong bits at ss in the reads that follow the wake-up. The
+gate is now a NAND that gives CLK_N itself, in place of the clock inverter,
+and the old inverter turns CLK_N into the wordline gate's clock, so SAE is
+where it was and only the wordline path has one more stage; WLEN fall to SAE
+rise in ctrl_timing fell from 255 to 178 ps at ff_hot (at least 150).

@@ -665,3 +665,10 @@ this revision with every block of ps_core extracted; "block run" is
        applicable and goes on to the spacing rules; a cell with no Activ
        still fails. A test case of a PMOS alone is in tests/kitrules.test.
      - tcltest; ``make kitrules``.
+   * - P3
+     - PD released 1.0 ns before R' at ss: latches on VDDP close
+       unresolved and bitlines are unprecharged; wrong read.
+     - serious
+     - Latches on VDD; RDY holds precharge and the wordline until VDDP is
+       up.
+     - wake_late_reset, wake_late_sleep, ``make twake``.

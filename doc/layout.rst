@@ -47,8 +47,8 @@ Figures below are from the whole run unless a run is named.
      - 7.86 um
    * - ps_ctrl
      - ``ps_ctrl.tcl``
-     - 19.00 by 76.15 um
-     - 1447.2 um2
+     - 19.00 by 81.15 um
+     - 1542.3 um2
      - ctrl_timing
      - 6.89 um
    * - ps_vddp
@@ -183,12 +183,17 @@ Control block
 
 ps_ctrl (``netlist/ps_ctrl.sp``, ``layout/ps_ctrl.tcl``) holds what ps_core
 instantiates for control: the PD latch, the 21 input latches, ps_phase, the
-clock inverter, the write-enable gate and the hold control on VDD. From the
-bottom up it has the latches in eight rows of three (D0 to D15, then WE, A0
-and A1, then A2, A3 and PD, with two slots empty), ps_phase in three rows on
-a 0.51 um grid, and a column of nine rows of the gate cells with its own
-Metal2 bus. Metal3 straps run across the cells and Metal4 trunks between the
-rows. The inputs enter on Metal3 at the lower edge. SAE, PRE_N, WEN, HOLD and
+write-enable gate and the hold control on VDD. From the bottom up it has
+the latches in eight rows of three (D0 to D15, then WE, A0 and A1, then A2,
+A3 and PD, with two slots empty), ps_phase in four rows on a 0.51 um grid,
+and a column of nine rows of the gate cells with its own Metal2 bus (the
+second row is empty). The latches' middle rail is tied to VDD. In ps_phase
+the front row breaks its VDDP rail for the latch enable on VDD, and the
+fourth row holds the wake-up gating on VDD (the detector, RDY and the NAND
+that makes CLK_N), with VDDP brought in on a stub of its rail as the
+detector's gate. Metal3 straps run across the cells and
+Metal4 trunks between the rows. The inputs and HDR_OFF enter on Metal3 at
+the lower edge. SAE, PRE_N, WEN, HOLD and
 the latched data leave at the right edge, towards the slices (D0_Q, D3_Q,
 D6_Q, D9_Q, D12_Q and D15_Q on Metal2, the others on Metal3), and the
 latched address, WLEN and CLAMP at the upper edge on Metal3, towards the row

@@ -26,8 +26,11 @@ Testbenches
      - the extracted bit tile with BL ramped down from vdd over 100 ns, BLB at vdd and the wordline 80 mV below vdd; the BL voltage where Q and QB cross
      - write_margin
    * - sleep
-     - ps_core with ps_pmseq co-simulated (d_cosim, output stages in kit transistors) and the routed ps_pmseq in kit transistors beside it, one run: reset asleep from the collapsed state, 1 us settled with CLK stopped, twenty clock periods averaged for the power-down current, PD released 3.0 ns before the rise R', wake-up read of word 11, read of word 5, then power-down entry with a write presented and blocked
+     - ps_core with ps_pmseq co-simulated (d_cosim, output stages in kit transistors) and the routed ps_pmseq in kit transistors beside it, one run: reset asleep from the collapsed state, 1 us settled with CLK stopped, twenty clock periods averaged for the power-down current, PD released 1.0 ns (t_wake) before the rise R', wake-up read of word 11, read of word 5, then power-down entry with a write presented and blocked
      - wake_read, wake_q_held, entry_blocks_access, powerdown_current, powerdown_retention
+   * - wake
+     - the sleep bench's circuit, one run: RST_N released with PD low 1.0 ns before the first rise R1 from the collapsed state and word 12 read at R1; word 3 read at R1 + 10 ns; PD taken, the access at R1 + 20 ns blocked and the clock stopped for 300 ns after its fall; PD released 1.0 ns before the next rise R' and word 12 read at R'; no cell may change
+     - wake_late_reset, wake_late_sleep
    * - model
      - block runs at the corner (cell current against wordline and bitline voltage, bitline capacitance, row path and SAE timing, slice resolve time and offset, header and rail), the model in Icarus through the macro bench's sequence, and one column in transistors
      - model_split, model_t_half, model_slope
