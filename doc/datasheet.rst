@@ -22,8 +22,8 @@ macro, decode and sleep benches, ps_core with every block extracted, and
 in the offset, model and slice benches the extracted slice; "tile" means
 the extracted bit tile; "schematic" means a run with no drawn block in it;
 "model" means the real-number SystemVerilog model. "Whole run" is `make
-test` (the sign-off run of CI) of revision 3c32d83, the first with every
-block drawn, unless a figure says otherwise. Figures from an earlier
+test` (the sign-off run of CI) of revision 17cbd74, unless a figure says
+otherwise. Figures from an earlier
 revision say so: "the previous revision" is the one with the array and
 slice drawn and the row decoder, control block, header and hold row still
 schematic.
@@ -200,11 +200,11 @@ Timing
      - corner
      - run and view
    * - read access, CLK rise to Q valid
-     - 7.33 at 0 C, 7.33 at 85 C ns (limit 8 ns)
+     - 7.35 at 0 C, 7.36 at 85 C ns (limit 8 ns)
      - ss 1.08 V, 0 C and 85 C
      - whole run, macro bench, extracted
    * - SAE to Q valid
-     - 0.876 ns (stretch limit 0.8 ns, not met)
+     - 0.869 ns (stretch limit 0.8 ns, not met)
      - tt
      - whole run, macro bench, extracted
    * - wordline 50 % to bitline at vdd/2 (t_half)
@@ -262,11 +262,17 @@ same rise.
      - 43.0 / 11.7
      - 78.1 / -23.4
 
-t_wake comes from `make twake` (run on an earlier revision, before the array
-was drawn, and not rerun since), which sweeps the release time by bisection
-over runs of the wake-up bench at ss and sf, from the collapsed state, with
-ps_pmseq co-simulated in Icarus through d_cosim and its output stages in kit
-transistors (extracted). Every run is listed, failures too:
+t_wake is set by ps_pmseq. From the PD release to the fall of HDR_OFF into
+the header gate, its routed netlist in kit transistors takes 768 ps at ss
+(hdr_release_ps of the sleep testbench, whole run; 359 to 768 ps over the
+five corners). With t_wake at 1.0 ns the header has closed before R' at
+every corner, so the input latches close at R' as in any cycle. ps_core
+itself reads right after later releases. `make twake` sweeps the release
+time by bisection over runs of the t_wake testbench at ss and sf from the
+collapsed state, with ps_pmseq's logic in Icarus through d_cosim (no cell
+delays) and its output stages in kit transistors, and every block extracted.
+A negative time is a release after R', which leaves CLAMP high at R' and the
+read there undone. Every run is listed, failures too:
 
 .. list-table::
    :header-rows: 1
@@ -276,56 +282,62 @@ transistors (extracted). Every run is listed, failures too:
      - right (release before R')
      - wrong
    * - ss
-     - 4.6, 2.4, 1.30 ns
-     - 1.1625, 1.025, 0.75, 0.2 ns
+     - 1.1, 0.3, 0.2 ns
+     - -0.5, -0.1, 0.1 ns
    * - sf
-     - 4.6, 2.4, 1.3, 1.025, 0.8875 ns
-     - 0.75, 0.2 ns
+     - 1.1, 0.3, 0.1 ns
+     - -0.5, -0.1, 0.0 ns
 
-The read is right from 1.30 ns at ss and 0.89 ns at sf. The datasheet
-value of 3.0 ns keeps more than twice the slowest edge, and the sleep
-testbench releases PD at R' - 3.0 ns at all five corners. At R' VDDP is then
-within 20 mV of vdd at every corner, but the bitlines and the amplifier
-inputs are not yet precharged at the slow corners (whole run, sleep bench,
-extracted):
+The read is right for a release 0.2 ns before R' at ss and 0.1 ns at sf,
+with VDDP still below 0.12 V at R' (`make twake`, run on the circuit of
+revision 17cbd74). A release at R' itself or after it is wrong because
+ps_pmseq takes PD at R'. The sleep testbench releases PD at t_wake from the
+collapsed state at every corner, and the wake testbench releases RST_N and
+then PD 1.0 ns before the rise, once from the collapsed state and once after
+300 ns asleep; every read is right at every corner in the whole run. At R'
+after the release at t_wake (sleep testbench, whole run, extracted):
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 28 28 28
+   :widths: 12 20 20 26 22
 
    * - corner
      - VDDP at R' (mV)
      - BL0 at R' (mV)
      - amplifier inputs at R' (mV)
+     - PD to HDR_OFF, routed ps_pmseq (ps)
    * - tt
-     - 1200.4
-     - 1200.6
-     - 1201.6, 1201.3
+     - 1171
+     - 1051
+     - 910, 876
+     - 490
    * - ss
-     - 1064.8
-     - 980.2
-     - 469.7, 447.3
+     - 1029
+     - 173
+     - 321, 243
+     - 768
    * - ff
-     - 1320.8
-     - 1320.7
-     - 1321.1, 1321.1
+     - 1316
+     - 1313
+     - 1314, 1313
+     - 359
    * - sf
-     - 1078.5
-     - 1079.6
-     - 1083.2, 1079.4
+     - 1044
+     - 848
+     - 511, 455
+     - 629
    * - fs
-     - 1039.1
-     - 931.7
-     - 639.0, 579.3
+     - 1034
+     - 719
+     - 476, 410
+     - 609
 
-The figures above are from the whole run of revision 3c32d83, the first
-with every block of ps_core drawn. The inputs finish charging from the
-bitlines through the open isolation in the high phase of the wake-up read,
-and the word read is right at every corner, but at ss it reached Q 7.51 ns
-after R', 10 ps after the sleep testbench looks for it, so wake_read missed
-there. The next revision gives HOLD a driver of its own (design-failure
-notes, "Wake-up read at ss with the drawn hold row"), and in its whole
-run (1f1282f) the wake-up read is right at every corner.
+At ss, HDR_OFF falls 768 ps after the release, 232 ps before R'. By R'
+VDDP is at 1029 mV but BL0 only at 173 mV and the amplifier inputs near
+0.3 V, so the read at R' starts from bitlines that are still charging; the
+word read is right and no cell changes at every corner (wake_read,
+wake_late_reset and wake_late_sleep). Why the bitlines lag VDDP this far
+was not examined on a waveform.
 
 Power
 -----
@@ -338,7 +350,7 @@ Power
      - value
      - run and view
    * - active power, tt, 100 MHz, reads alternating a checkerboard word and its inverse
-     - 442.4 uW (limit 600 uW)
+     - 448.7 uW (limit 600 uW)
      - whole run, macro bench, extracted
    * - the same, 100 / 50 / 25 / 10 MHz
      - 335.7 / 167.9 / 83.9 / 33.6 uW
@@ -353,9 +365,9 @@ Active power by block
 every supply pin of ps_core's blocks (tools/power.tcl, signoff sim of the
 power bench). The table is from the previous revision (extracted array and
 slice, every other block schematic, 399.8 uW in all) and was not rerun with
-the drawn control block and row decoder, which raised active power to
-442.4 uW in the whole run; the power script now groups the control
-block's extraction as one block. Each
+the drawn control block and row decoder; active power is 448.7 uW in the
+whole run. The power script now groups the control block's extraction as
+one block. Each
 block's current is averaged over the read window of active_power (four
 reads, 30 to 70 ns), and its energy is taken over one read and over the
 write cycle (80 to 90 ns). The blocks add up to the supply current to within
@@ -469,38 +481,31 @@ next, then the precharge (19 %), which the bitline capacitance sets.
 
 Power-down current, PD high and the sequencer asleep, averaged over twenty
 clock periods at 100 MHz after settling with the clock stopped, with the
-routed ps_pmseq in kit standard-cell transistors on VDD (whole run of
-revision 3c32d83, sleep bench, extracted; the limit is 2 uA at ff 1.32 V 85
-C):
+routed ps_pmseq in kit standard-cell transistors on VDD (whole run, sleep
+bench, extracted; the limit is 2 uA at ff 1.32 V 85 C):
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 20 20 38
+   :widths: 34 33 33
 
    * - corner
      - supply current
      - of which ps_pmseq
-     - VDDP at R' after a release 3.0 ns before it
    * - tt 1.2 V 27 C
-     - 0.0356 uA
-     - 3.2 nA
-     - 1200.4 mV
+     - 0.0409 uA
+     - 2.8 nA
    * - ss 1.08 V 0 C
-     - 0.0037 uA
+     - 0.0027 uA
      - under 1 nA
-     - 1064.8 mV
    * - ff 1.32 V 85 C
-     - 1.424 uA
-     - 151 nA
-     - 1320.8 mV
+     - 1.610 uA
+     - 149 nA
    * - sf 1.08 V 0 C
-     - 0.0079 uA
+     - 0.0108 uA
      - under 1 nA
-     - 1078.5 mV
    * - fs 1.08 V 85 C
-     - 0.237 uA
+     - 0.272 uA
      - 19 nA
-     - 1039.1 mV
 
 At ss the current is more than five hundred times below the limit and at sf
 more than a hundred times; the sequencer's share there is a few nA or
@@ -510,8 +515,10 @@ and the sleep bench's retention check at all five).
 Cell margins
 ------------
 
-Read and write N-curves of the bitcell (tile, whole run, 30 fixed-seed
-mismatch samples at each corner; the write curves take the wordline 80 mV
+Read and write N-curves of the bitcell (tile, 30 fixed-seed mismatch
+samples at each corner, from the whole run of revision 3c32d83; the tile and
+its benches have not changed since, and the whole run of 17cbd74 reads the
+same worst figures, 319.5 mV, -12.3 uA and 88.1 mV; the write curves take the wordline 80 mV
 below vdd, below the lowest VDDP of the macro). SVNM and SINM are the read
 voltage and current margins, WTV and WTI the write-trip voltage and current.
 The write margin is the BL voltage at which the cell flips with BL ramped
@@ -582,24 +589,24 @@ fixed-seed samples at each corner, and one run with no mismatch):
      - mean, 30 samples (mV)
      - no mismatch (mV)
    * - tt
-     - 5.01
-     - 0.05
+     - 5.02
+     - 0.06
      - -0.125
    * - ss
      - 4.59
      - -0.21
      - -0.625
    * - ff
-     - 5.81
-     - -0.30
+     - 5.82
+     - -0.29
      - 0.125
    * - sf
-     - 4.65
+     - 4.64
      - -0.04
      - -0.375
    * - fs
      - 5.32
-     - -0.17
+     - -0.16
      - -0.250
 
 The limit is 10 mV sigma at every corner (6 mV as a stretch aim). A sigma
@@ -692,11 +699,11 @@ block runs that the model bench makes at the corner it runs at.
    * - t_half
      - 0.285 ns
      - 0.300 ns
-     - 4.85 %
+     - 4.87 %
    * - bitline slope over the first 100 mV
-     - -1914 mV/ns
-     - -1926 mV/ns
-     - 0.65 %
+     - -1918 mV/ns
+     - -1949 mV/ns
+     - 1.57 %
 
 Long records on the model, outside CI (`make model-records`, parameters from
 the model bench at tt): a March C- test over all 16 words with both data

@@ -644,17 +644,15 @@ this revision with every block of ps_core extracted; "block run" is
      - wake_read at every corner.
    * - C5
      - The extracted row decoder and control block make every macro,
-       sleep and decode run slower: macro runs took 18 to 26 min in the
-       whole run against 7 to 8 min on the previous revision, sleep 9 to
-       12 min, decode 10 min, and the decode and sleep runs start only
-       after the macro runs. The whole run took 76 min (first whole run
-       with every block drawn).
+       sleep and decode run slower, and since the wake-up gating the macro
+       run at ss 1.08 V 0 C is far slower than the other corners: 119 min
+       against 13 to 17 min in the whole run of 17cbd74, which took 135
+       min.
      - serious
-     - Not met. The macro, sleep and decode benches' time limits were
-       raised (45, 40 and 45 minutes) so that the runs finish; the run
-       time is recorded in doc/verification.rst. The plan's remedies
-       (faults on the blocks' own rows, the decode run split, the slow
-       runs explained) are not built yet.
+     - Not met. The macro, sleep, wake and decode benches' time limits
+       are 180, 40, 40 and 45 minutes so that the runs finish. The cause
+       at ss 0 C is not found; the plan's remedies (faults on the blocks'
+       own rows, the decode run split) are not built yet.
      - CI time in doc/verification.rst.
    * - K1
      - The rule script stopped with "LU.b has nothing to measure" on

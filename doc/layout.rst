@@ -10,7 +10,8 @@ tt, ss 1.08 V 0 C and ff 1.32 V 85 C. The project's rule script
 spaces of Metal1 to Metal5 and TopMetal2 on every drawn block. The scripts
 share their drawing procedures in ``layout/devices.tcl``, and the gates of
 the row decoder and the control block are the cells of ``layout/ps_gates.tcl``.
-Figures below are from the whole run unless a run is named.
+Figures below are from the whole run of revision 17cbd74 (`make test` in
+`.ci/run` on a clean clone) unless a run is named.
 
 .. list-table::
    :header-rows: 1

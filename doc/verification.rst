@@ -70,9 +70,10 @@ power_split.
 Run times
 ---------
 
-Run times of the first whole run with every block of ps_core drawn (revision 3c32d83, ``.ci/run`` on a clean clone, which ended SIGNOFF FAIL for periphsense on wake_read at ss and SIGNOFF PASS for the seven blocks),
-read from the creation of each run's deck and the last write of its log,
-with the configurations side by side on 8 cores:
+Run times of the whole run of revision 17cbd74 (``.ci/run`` on a clean
+clone, 8 cores, which ended SIGNOFF PASS for every configuration), read from
+the creation of each run's deck and the last write of its log, with the
+configurations side by side:
 
 .. list-table::
    :header-rows: 1
@@ -82,52 +83,51 @@ with the configurations side by side on 8 cores:
      - time of one run
    * - macro
      - 8
-     - 18 to 26 min
+     - 13 to 17 min, and 119 min at ss 1.08 V 0 C
    * - sleep
      - 5
      - 25 to 28 min
+   * - wake
+     - 5
+     - 19 to 23 min
    * - decode
      - 1
-     - 28 min
+     - 32 min
    * - offset
      - 155
-     - 22 to 50 s, 29 s on average
+     - 14 to 32 s, 20 s on average
    * - ncurve, wmargin
      - 150 each
-     - under 2 s
+     - under 1 s
    * - array (ps_array)
      - 3
-     - 3.0 to 3.3 min
+     - 1.8 to 2.0 min
    * - rowdec (ps_rowdec)
      - 3
-     - 2.1 to 2.7 min
+     - 1.4 min
    * - ctrl (ps_ctrl)
      - 3
-     - 73 to 77 s
+     - 54 s
    * - slice, qholdrow, vddp, bittile
      - 3 each
-     - 19 s, 24 s, 7 s and under 2 s
+     - 11 to 14 s, 16 s, 6 s and 1 s
    * - planted faults on the macro at tt
      - 3
-     - 12 to 15 min, after the spec rows
+     - 12.7 to 14.2 min, after the spec rows
    * - inp_stub (offset), bitcell_pulldown_width (ps_bittile)
      - 5 and 3
-     - under 1 min, 1 s
+     - 40 s, 1 s
 
-That whole run took 76 min 23 s (``.ci/run`` on a clean clone, 8 cores) and
-about 480 CPU-minutes of ngspice runs, against 34 min 36 s and about 200
-CPU-minutes on the previous revision, with the array and slice drawn and
-the other blocks schematic. Each macro, sleep and decode run now simulates
-the extracted row decoder and control block and takes two to three times as
-long; the decode and sleep runs start only when the macro runs are done,
-and the three planted faults on the macro at tt follow the spec rows. The
-30 minutes that CI aims at are not met (see the design review, C5). The
-macro, sleep and decode benches' time limits are 45, 40 and 45 minutes. An
-earlier whole run of the drawn blocks was stopped after the array bench,
-with its old limit of 3 minutes, ran out of time beside the other runs
-(3.0 to 3.3 min above); its limit is now 10 minutes. The whole run of the next revision (1f1282f), which gives HOLD its own
-driver, took 87 min 31 s and ended SIGNOFF PASS for every configuration, with
-wake_read met at all five corners and every planted fault caught.
+That whole run took 135 min (8100 s). The macro run at ss 1.08 V 0 C sets
+it: its operating point took 22 min and its transient 97 min, against 13 to
+17 min for the whole run at each other corner, and it ended one minute
+inside the macro bench's limit, then 120 minutes and now 180. The same deck
+run outside CI to 20 ns spends 21 min on its operating point, and 3.5 min
+with the control block of revision 7ce850c in its place, so the slowness
+comes with the wake-up gating of the control block; its cause in the
+circuit is not found (design review, C5). The 30 minutes that CI aims at
+are not met. The sleep, wake and decode benches' time limits are 40, 40
+and 45 minutes.
 
 Planted faults
 --------------
@@ -136,7 +136,7 @@ Each fault is a patch in ``tests/faults/`` that the fault check of the whole
 run applies to a copy of the project and builds with ``make netlists
 layout`` (``make layout`` for inp_stub, ``make flow cosim`` for
 pmseq_sync_reset), so a slip in a drawn block reaches its extraction and LVS
-still matches. Figures from the first whole run with every block drawn (revision 3c32d83):
+still matches. Figures from the whole run of revision 17cbd74:
 
 .. list-table::
    :header-rows: 1
@@ -152,10 +152,10 @@ still matches. Figures from the first whole run with every block drawn (revision
      - offset_nominal: -9.6 to -13.4 mV over the five corners
    * - wldrv_pullup_fingers
      - the wordline driver's pull-up is drawn with one finger of 1.0 um where four are needed, in the gate cell's script and in the schematic; the model's t_half moves from 0.285 to 0.332 ns
-     - bitline_fall: 0.347 ns at tt
+     - bitline_fall: 0.346 ns at tt
    * - precharge_clk
      - the gate jumpers of M37 and M39 in ps_phase land on the CLK track beside CLK_N, in the control block's layout script and in the schematic; every word still reads right
-     - bitline_fall: 1.070 ns at tt
+     - bitline_fall: 1.075 ns at tt
    * - pmseq_sync_reset
      - the clamp flop of ps_pmseq takes RST_N as a synchronous reset
      - sequencer_reset: 3842 unknown output samples
@@ -165,7 +165,7 @@ still matches. Figures from the first whole run with every block drawn (revision
 
 
 The model figures of wldrv_pullup_fingers are from the model bench at tt on
-a patched copy of this revision (``signoff sim signoff/periphsense.toml model
+a patched copy of revision 3c32d83 (``signoff sim signoff/periphsense.toml model
 --corner tt``, extracted slice, the row path from the schematics), outside
 the whole run: the model's t_half moved from 0.285 to 0.332 ns and its
 slope from -1914 to -1223 mV/ns, while the column in transistors moved from
@@ -182,7 +182,7 @@ signoff/periphsense.toml offset --corner tt --samples 100`, and the same at
 ff), on the extracted slice of an earlier revision, before the array was
 drawn and with the slice's bitlines loaded by 26 um of Metal2 instead of the
 tier-3 run: 4.72 mV at tt and 5.66 mV at ff, against 5.01 and 5.81 mV over
-30 samples in that revision's whole run (5.02 and 5.82 mV in this one). The
+30 samples in that revision's whole run (5.02 and 5.82 mV in the whole run of 17cbd74). The
 100-sample runs were not repeated with the tier-3 load. The plan aimed the drawn
 pair at 4.5 mV or less at ff, which is not reached; the binding 10 mV holds
 with margin, and the 6 mV stretch row holds over 30 samples. The histogram of
