@@ -122,10 +122,17 @@ That whole run took 135 min (8100 s). The macro run at ss 1.08 V 0 C sets
 it: its operating point took 22 min and its transient 97 min, against 13 to
 17 min for the whole run at each other corner, and it ended one minute
 inside the macro bench's limit, then 120 minutes and now 180. The same deck
-run outside CI to 20 ns spends 21 min on its operating point, and 3.5 min
-with the control block of revision 7ce850c in its place, so the slowness
-comes with the wake-up gating of the control block; its cause in the
-circuit is not found (design review, C5). The 30 minutes that CI aims at
+was run outside CI to 20 ns with ngspice's resource report (``rusage
+all``), as it is and with the control block of revision 7ce850c in its
+place. Both take about 650 time points, but with the drawn control block of
+this revision the operating point takes 20.7 min against 3.5 min (its
+device evaluation 5.6 times as long, so that many more source-stepping
+iterations), and the factored matrix holds 296413 fill-in entries against
+31246, so each factorisation of the transient is about 30 times slower
+(778 s against 24 s over the 20 ns). The same deck at ss 85 C holds 30824.
+The slowness is therefore the linear solver's pivot order at ss 0 C with
+the wake-up gating in the control block; which node of the circuit makes
+Sparse 1.3 choose that order is not found (design review, C5). The 30 minutes that CI aims at
 are not met. The sleep, wake and decode benches' time limits are 40, 40
 and 45 minutes.
 

@@ -15,9 +15,10 @@ first read after wake-up is right with no dummy cycle.
   |    |     |      |      |    |                                        ^
  +v----v-----v-+  +-v------v----v----------------------------------------+-----+
  | ps_pmseq    |  | ps_core                                                    |
- | kit cells,  |  |  ps_ctrl, drawn: ps_inlatch x21, PD latch -> ACCESS,       |
- | stock flow, |  |    ps_phase (CLK, CLAMP, ACCESS -> WLEN, PRE_N, SAE, LE),  |
- | on VDD      |  |    write-enable gate, hold control on VDD                  |
+ | kit cells,  |  |  ps_ctrl, drawn: ps_inlatch x21 and PD latch on VDD,       |
+ | stock flow, |  |    ps_phase (CLK, CLAMP, ACCESS -> WLEN, PRE_N, SAE; LE    |
+ | on VDD      |  |    and the wake-up gating on VDD), write-enable gate,      |
+ |             |  |    hold control on VDD                                     |
  |  HDR_OFF ---+->|  ps_vddp, drawn: ps_header VDD -> VDDP, 3 pF MIM on VDDP   |
  |  CLAMP -----+->|  ps_rowdec, drawn: 2 x (2 to 4) predecode, NAND3, driver   |
  +-------------+  |    and ps_wlclamp (NMOS, gate CLAMP on VDD) a row          |
@@ -52,12 +53,9 @@ the real-number model, "logic" an Icarus run or the stock flow. ps_pmseq is
 its routed netlist in kit standard-cell transistors, and in the sleep
 testbench also its RTL co-simulated in Icarus. The figures are from the
 whole sign-off run (`make test` in `.ci/run` on a clean clone) of revision
-3c32d83, the first with every block drawn. It ended SIGNOFF PASS for the
-seven block configurations and SIGNOFF FAIL for periphsense, whose
-wake_read missed at ss (the word read was right but reached Q 7.51 ns after
-the clock rise, 10 ps after the testbench looks for it). The next revision
-(1f1282f) gives HOLD a driver of its own; its whole run (`.ci/run` on a clean clone, 87 min 31 s) ended SIGNOFF PASS for
-every configuration, with wake_read met at all five corners.
+17cbd74, which puts the input latches on VDD and holds the access at the
+wake-up rise in precharge until VDDP is back. It ended SIGNOFF PASS for
+every configuration, with every planted fault caught.
 `signoff` labels the rows of the periphsense configuration "met on the
 schematic", although the netlists of the drawn blocks that it simulates
 there are Magic extractions; the view column follows the netlists. A
@@ -67,12 +65,12 @@ mismatch row gives the statistic over 30 fixed-seed samples at each corner.
 |---|---|---|---|---|
 | function_typical | 0 wrong bits at tt | 0 | tt | core |
 | function | 0 wrong bits at every corner | 0 at all five corners | - | core |
-| bitline_split | at least 120 mV (ss, sf, fs) | 962.8 mV | sf | core |
-| bitline_split_low_supply | at least 120 mV (tt, ff at 1.08 V) | 955.3 mV | ff, 1.08 V | core |
-| read_access_cold | at most 8 ns | 7.33 ns | ss, 0 C | core |
-| read_access_hot | at most 8 ns | 7.33 ns | ss, 85 C | core |
-| active_power | at most 600 uW | 442.4 uW | tt | core |
-| sae_to_output (stretch) | at most 0.8 ns | 0.876 ns, **not met** (in signoff/pending) | tt | core |
+| bitline_split | at least 120 mV (ss, sf, fs) | 961.1 mV (961.1 to 970.2) | sf | core |
+| bitline_split_low_supply | at least 120 mV (tt, ff at 1.08 V) | 954.3 mV | ff, 1.08 V | core |
+| read_access_cold | at most 8 ns | 7.35 ns | ss, 0 C | core |
+| read_access_hot | at most 8 ns | 7.36 ns | ss, 85 C | core |
+| active_power | at most 600 uW | 448.7 uW | tt | core |
+| sae_to_output (stretch) | at most 0.8 ns | 0.869 ns, **not met** (in signoff/pending) | tt | core |
 | bitline_fall (own row) | t_half at most 0.3 ns at tt, worse of columns 0 and 15 | 0.289 ns (column 15; column 0 0.203 ns) | tt | core |
 | offset_sigma | sigma at most 10 mV | 5.82 mV (4.59 to 5.82 over the corners) | ff | slice |
 | offset_sigma_stretch (stretch) | sigma at most 6 mV | 5.82 mV | ff | slice |
@@ -80,15 +78,17 @@ mismatch row gives the statistic over 30 fixed-seed samples at each corner.
 | read_svnm | mean - 3 sigma at least 100 mV | 319.5 mV | fs | tile |
 | write_trip_current | mean + 3 sigma at most -5 uA | -12.3 uA | ss | tile |
 | write_margin (own row) | mean - 3 sigma at least 50 mV | 88.1 mV | sf | tile |
-| wake_read | 1 (right), PD released 3.0 ns before the rise | 1 at all five corners in the run of 1f1282f (0 at ss in that of 3c32d83) | ss | core, ps_pmseq co-simulated |
+| wake_read | 1 (right), PD released 1.0 ns (t_wake) before the rise, VDDP collapsed | 1 at all five corners | - | core, ps_pmseq co-simulated |
 | wake_q_held (own row) | 1 (kept) | 1 at all five corners | - | core, ps_pmseq co-simulated |
 | entry_blocks_access (own row) | 1 (right) | 1 at all five corners | - | core, ps_pmseq co-simulated |
-| powerdown_current | at most 2 uA | 1.424 uA | ff | core, routed ps_pmseq in transistors |
+| wake_late_reset (own row) | 1 (right), RST_N released with PD low 1.0 ns before the first rise, VDDP collapsed | 1 at all five corners | - | core, ps_pmseq co-simulated |
+| wake_late_sleep (own row) | 1 (right), PD released 1.0 ns before the rise after 300 ns asleep | 1 at all five corners | - | core, ps_pmseq co-simulated |
+| powerdown_current | at most 2 uA | 1.610 uA | ff | core, routed ps_pmseq in transistors |
 | powerdown_retention | 1 (all retained) | 1 | ff | core |
 | decode_all_words (own row) | 0 wrong bits | 0 | tt | core |
 | model_split | at most 10 % | 1.87 % | tt | model against one tier-3 column with the slice |
-| model_t_half (own row) | at most 10 % | 4.86 % | tt | model against one tier-3 column with the slice |
-| model_slope (own row) | at most 10 % | 1.52 % | tt | model against one tier-3 column with the slice |
+| model_t_half (own row) | at most 10 % | 4.87 % | tt | model against one tier-3 column with the slice |
+| model_slope (own row) | at most 10 % | 1.57 % | tt | model against one tier-3 column with the slice |
 | sequencer_bench | 0 failures | 0 | - | logic (Icarus, RTL and routed netlist, with the model) |
 | sequencer_reset | 0 unknown outputs | 0 | - | logic (Icarus, RTL and routed netlist) |
 | sequencer_route | 0 routing violations | 0 | - | logic (stock flow) |
@@ -99,18 +99,18 @@ mismatch row gives the statistic over 30 fixed-seed samples at each corner.
 | read_current (ps_bittile, own row) | at least 44 uA | 50.27 uA (50.27 to 131.83) | ss 1.08 V 0 C | block |
 | array_read (ps_array, own row) | 0 wrong bits or lost cells | 0 at tt, ss 1.08 V 0 C and ff 1.32 V 85 C | - | block, schematic slices |
 | wordline_rise (ps_rowdec, own row) | at most 0.32 ns | 0.244 ns (0.123 to 0.244) | ss 1.08 V 0 C | block, 16 schematic cells a wordline |
-| ctrl_timing (ps_ctrl, own row) | at least 150 ps, no hold failure, SAE pulse 1220 to 2970 ps | 252.8 ps (252.8 to 546.2) | ff 1.32 V 85 C | block |
+| ctrl_timing (ps_ctrl, own row) | at least 150 ps, no hold failure, SAE pulse 1220 to 2970 ps | 178.1 ps (178.1 to 361.2) | ff 1.32 V 85 C | block |
 | header_dip (ps_vddp, own row) | 10 to 55 mV | 43.2 mV (37.5 to 43.2) | ss 1.08 V 0 C | block |
 | q_held (ps_qholdrow, own row) | 0 wrong bits | 0 at tt, ss 1.08 V 0 C and ff 1.32 V 85 C | - | block |
 | DRC and LVS of the seven drawn blocks | clean | 0 DRC errors, LVS match in each | - | layout |
 | rule script (LU.b, wide-line spaces) on the seven drawn blocks | LU.b at most 20 um | worst 19.61 um (ps_array); ps_vddp has no N+ | - | layout |
 
 Stretch rows are printed and gate nothing. `signoff/pending` holds one
-line, the stretch row sae_to_output (0.876 ns against 0.8 ns); its three
+line, the stretch row sae_to_output (0.869 ns against 0.8 ns); its three
 attempts are in the [design-failure notes](doc/design_failures.rst), and it
 stays open until the core is assembled and the SA_Q runs from the tiers to
-the hold row are drawn. The lowest VDDP of the macro run is 1243.0 mV at ff
-1.32 V 85 C, a dip of 77 mV on the precharge peak against the 80 mV by which
+the hold row are drawn. The lowest VDDP of the macro run is 1243.6 mV at ff
+1.32 V 85 C, a dip of 76 mV on the precharge peak against the 80 mV by which
 the cell benches lower their wordline. Other
 figures of the same run, the planted faults, the testbenches with their run
 times, and the crossings are in [doc/verification.rst](doc/verification.rst);
@@ -128,10 +128,14 @@ make test   # the same builds, the rule script, tcltest, then `signoff run` whol
 
 `make test` runs the configurations side by side and shows each line of
 their logs as it comes, prefixed by the configuration's name; the whole
-logs stay in `build/logs/`. On a fresh clone of this revision with an empty
-HOME, `make` took 35 min 27 s, run beside a whole `.ci/run` on the same 8 cores, and printed the macro's rows at tt with sae_to_output shown as missed. The whole of `.ci/run` took 76 min 23 s on 8
-cores for revision 3c32d83 (about 480 CPU-minutes of ngspice runs), far over
-the 30 minutes that CI aims at;
+logs stay in `build/logs/`. On a fresh clone of revision cc48f8e (the
+circuit of 17cbd74) with an empty HOME, `make` took 23 min 37 s, run beside
+a whole `.ci/run` on the same 8 cores, ended with exit status 0 and printed
+the macro's rows at tt with sae_to_output shown as missed. The whole of `.ci/run` took 135 min on 8
+cores for revision 17cbd74, far over the 30 minutes that CI aims at; the
+macro run at ss 1.08 V 0 C alone took 119 min of it, because the
+simulator's matrix factors fill in ten times more there with the wake-up
+gating in the control block, for a reason in the circuit not yet found;
 [doc/verification.rst](doc/verification.rst) gives each testbench's time.
 
 The project needs these tools of the machine, none of which it builds:
