@@ -68,13 +68,19 @@ Pins
      - clock, 100 MHz at most, 50 % duty; an access starts at the rising edge
    * - A[3:0]
      - in
-     - word address, setup and hold to the CLK rise
+     - word address; its setup and hold are not characterised on this
+       revision (see the note on A, WE and D under
+       Timing)
    * - WE
      - in
-     - 1 writes D to the addressed word, setup and hold to the CLK rise
+     - 1 writes D to the addressed word; its setup and hold are not
+       characterised on this revision (see the note on A, WE and D under
+       Timing)
    * - D[15:0]
      - in
-     - write data, setup and hold to the CLK rise
+     - write data; its setup and hold are not characterised on this
+       revision (see the note on A, WE and D under
+       Timing)
    * - Q[15:0]
      - out
      - the word read, or the word written (write-through); valid after the
@@ -212,13 +218,13 @@ Timing
      - tt
      - whole run, macro bench, extracted
    * - setup of A, WE, D to the CLK rise
-     - 152, 125, 137 ps
-     - ss (worst)
-     - `make timing`, earlier revision, schematic
+     - not characterised on this revision; the earlier figures fail on it
+     - \-
+     - see the note on A, WE and D below
    * - hold of A, WE, D after the CLK rise
-     - 12, 16, 12 ps
-     - ff (worst)
-     - `make timing`, earlier revision, schematic
+     - not characterised on this revision; the earlier figures fail on it
+     - \-
+     - see the note on A, WE and D below
    * - PD window
      - from 0.5 ns after the CLK fall to t_wake before the rise
      - all
@@ -232,35 +238,36 @@ Timing
        with the release at t_wake, whole run, extracted, with ps_pmseq
        co-simulated; the routed ps_pmseq's release delay; `make twake`
 
-The setup and hold sweeps (`make timing`, run at ss and ff on an earlier
-revision, before the array was drawn, and not rerun since) search each pin
+The setup and hold sweep (`make timing`, run at ss and ff on an earlier
+revision, before the array was drawn, and not rerun since) searches each pin
 class by bisection in eight steps of 3.9 ps, with both data edges, over the
 real latch, phase, decoder and write-enable path. A setup passes when the
 latch settles to the new value and the addressed wordline (or WEN) is up at
 the CLK fall with no other wordline above vdd/2; a hold passes when the old
-value stays. ps_core's own PD latch needs 176 ps of setup at ss and holds
-with -160 ps; the PD window above is wider because ps_pmseq takes PD at the
-same rise.
+value stays. Its figures for ps_core's own PD latch, which was on VDDP on
+that revision and is on VDD now, are below; the PD window above is wider
+because ps_pmseq takes PD at the same rise.
 
 .. list-table::
    :header-rows: 1
-   :widths: 16 21 21 21 21
+   :widths: 30 70
 
    * - corner
-     - A setup / hold (ps)
-     - WE setup / hold (ps)
-     - D setup / hold (ps)
-     - PD setup / hold (ps)
+     - PD setup / hold (ps), `make timing`, earlier revision, schematic
    * - ss
-     - 152.3 / -27.3
-     - 125.0 / -23.4
-     - 136.7 / -27.3
      - 175.8 / -70.3
    * - ff
-     - 46.9 / 11.7
-     - 39.1 / 15.6
-     - 43.0 / 11.7
      - 78.1 / -23.4
+
+A, WE and D: every macro testbench changes A, WE and D 0.35 ns after the
+CLK rise. On this revision an address change 155 ps before the rise at ss
+writes the old word instead of the new one, an address change 0.7 ns before
+the rise from word 0 to word 15 writes other words, and a change of A, WE
+and D 16 ps after the rise at ff loses the write. These cases were run
+outside the project's testbenches, at ss 1.08 V 0 C and ff 1.32 V 85 C,
+with every block of ps_core extracted, the inputs through 1 kOhm with
+100 ps edges and 10 fF on each Q; no testbench of this revision repeats
+them.
 
 t_wake is set by ps_pmseq. From the PD release to the fall of HDR_OFF into
 the header gate, its routed netlist in kit transistors takes 768 ps at ss

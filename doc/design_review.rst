@@ -672,3 +672,9 @@ this revision with every block of ps_core extracted; "block run" is
      - Latches on VDD; RDY holds precharge and the wordline until VDDP is
        up.
      - wake_late_reset, wake_late_sleep, ``make twake``.
+   * - T6
+     - The datasheet's setup and hold of A, WE and D, from an earlier
+       schematic revision, fail on the drawn one at ss and ff.
+     - serious
+     - Marked not characterised; the failing cases are stated.
+     - Not covered: ``make timing`` not rerun.

@@ -164,7 +164,9 @@ Outside CI: `make -j2 twake` (t_wake at ss and sf), `make timing` (setup and
 hold at ss and ff), `make noise`, `make model-records`, `make power` (active
 power by block at tt), `make plots` and `make -j3 crossings`. Their results
 are in the datasheet, in [doc/verification.rst](doc/verification.rst) and in
-[doc/crossings.rst](doc/crossings.rst).
+[doc/crossings.rst](doc/crossings.rst). The figures of `make timing` are from
+an earlier revision and fail on this one: the datasheet marks the setup and
+hold of A, WE and D as not characterised and states the failing cases.
 
 
 ## Documents
