@@ -652,9 +652,11 @@ this revision with every block of ps_core extracted; "block run" is
      - Not met. The macro, sleep, wake and decode benches' time limits
        are 180, 40, 40 and 45 minutes so that the runs finish. At ss 0 C
        the solver's factors fill in ten times more and the operating point
-       iterates 5.6 times as long; the node behind it is not found. The
-       plan's remedies (faults on the blocks' own rows, the decode run
-       split) are not built yet.
+       iterates 5.6 times as long; the node behind it is not found. With
+       the KLU solver that run took 10.5 min outside CI, its figures equal
+       to four digits; no whole run uses KLU yet. The plan's remedies
+       (faults on the blocks' own rows, the decode run split) are not
+       built yet.
      - CI time in doc/verification.rst.
    * - K1
      - The rule script stopped with "LU.b has nothing to measure" on

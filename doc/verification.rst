@@ -132,7 +132,14 @@ iterations), and the factored matrix holds 296413 fill-in entries against
 (778 s against 24 s over the 20 ns). The same deck at ss 85 C holds 30824.
 The slowness is therefore the linear solver's pivot order at ss 0 C with
 the wake-up gating in the control block; which node of the circuit makes
-Sparse 1.3 choose that order is not found (design review, C5). The 30 minutes that CI aims at
+Sparse 1.3 choose that order is not found (design review, C5). The same
+deck with ngspice's KLU solver (``.option klu``), run outside CI to 100 ns,
+took 10.5 min: its source stepping failed and the operating point came
+from ngspice's transient start instead, the factors held 34288 fill-in
+entries, and every figure agreed with the whole run's to four digits or
+better (read access 7.3453 against 7.3452 ns, 0 wrong bits, split 970.16
+mV). The benches do not use KLU yet, as no whole run has been made with
+it. The 30 minutes that CI aims at
 are not met. The sleep, wake and decode benches' time limits are 40, 40
 and 45 minutes.
 
