@@ -133,9 +133,10 @@ circuit of 17cbd74) with an empty HOME, `make` took 23 min 37 s, run beside
 a whole `.ci/run` on the same 8 cores, ended with exit status 0 and printed
 the macro's rows at tt with sae_to_output shown as missed. The whole of `.ci/run` took 135 min on 8
 cores for revision 17cbd74, far over the 30 minutes that CI aims at; the
-macro run at ss 1.08 V 0 C alone took 119 min of it, because the
-simulator's matrix factors fill in ten times more there with the wake-up
-gating in the control block, for a reason in the circuit not yet found;
+macro run at ss 1.08 V 0 C alone took 119 min of it, because with the
+wake-up gating in the control block the simulator's matrix factors fill in
+ten times more there and its operating point iterates longer, for a reason
+in the circuit not yet found;
 [doc/verification.rst](doc/verification.rst) gives each testbench's time.
 
 The project needs these tools of the machine, none of which it builds:
