@@ -139,7 +139,10 @@ from ngspice's transient start instead, the factors held 34288 fill-in
 entries, and every figure agreed with the whole run's to four digits or
 better (read access 7.3453 against 7.3452 ns, 0 wrong bits, split 970.16
 mV). The benches do not use KLU yet, as no whole run has been made with
-it. The 30 minutes that CI aims at
+it. The whole run of cc48f8e, the same circuits and benches with the
+macro bench's limit at 180 minutes, ended SIGNOFF PASS for every
+configuration in 109 min (6540 s, ``.ci/run`` on a clean clone); its macro
+run at ss 1.08 V 0 C took 97 min. The 30 minutes that CI aims at
 are not met. The sleep, wake and decode benches' time limits are 40, 40
 and 45 minutes.
 
